@@ -1,0 +1,52 @@
+// d_cosim top of the whole-circuit benches: the sequencer wrapper and the scan tester in one model,
+// because two libraries built by vlnggen in one ngspice process share symbol names.
+
+module bench_cosim #(
+    parameter int PRESET_CYCLES = 128,
+    parameter int FIRST_CAL    = 256,
+    parameter int COUNTED      = 64,
+    parameter int MEAS_COUNTED = 128,
+    parameter int RESET_CYCLES = 40,
+    parameter int TIMEOUT      = 4000,
+    parameter bit PERCENT      = 0
+) (
+    input  logic [1:0] digital_in,
+    output logic [6:0] digital_out
+);
+
+    logic clk;
+    logic dec;
+    logic rst_n;
+    logic start;
+    logic scan_en;
+    logic positive;
+    logic finished;
+    logic [6:0] sequencer_out;
+
+    assign clk = digital_in[0];
+    assign dec = digital_in[1];
+
+    tsuba_cosim #(
+        .PRESET_CYCLES(PRESET_CYCLES),
+        .FIRST_CAL(FIRST_CAL),
+        .COUNTED(COUNTED),
+        .MEAS_COUNTED(MEAS_COUNTED)
+    ) sensor_logic (
+        .digital_in ({1'b0, scan_en, dec, start, rst_n, clk}),
+        .digital_out(sequencer_out)
+    );
+
+    scan_tester #(
+        .RESET_CYCLES(RESET_CYCLES),
+        .COUNTED(COUNTED),
+        .TIMEOUT(TIMEOUT),
+        .PERCENT(PERCENT)
+    ) tester (
+        .digital_in ({sequencer_out[6], sequencer_out[5], clk}),
+        .digital_out({finished, positive, scan_en, start, rst_n})
+    );
+
+    // en, cal, chop, pump_en, preset, load polarity, tester finished
+    assign digital_out = {finished, positive, sequencer_out[4:0]};
+
+endmodule

@@ -1,0 +1,100 @@
+* preamp_op: operating point, gain and bandwidth with both inputs at the rail
+.include cells/preamp.sp
+.param vdd=1.8
+
+* supply, preamp current through vpre
+vsupply vdd 0 {vdd}
+vpre vdd vdd_preamp 0
+
+* inputs at the rail, ac drive in series
+rinp vdd in_p_r 100
+vacp in_p_r in_p dc 0 ac 0.5
+rinn vdd in_n_r 100
+vacn in_n_r in_n dc 0 ac -0.5
+
+* ibias from a pfet mirror on vdd
+iref bias_ref 0 10u
+XMBR bias_ref bias_ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBO ibias_out bias_ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vibias ibias_out ibias 0
+
+* enable through a gate's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+Xdut in_p in_n pre_p pre_n ibias en vdd_preamp 0 preamp
+
+* latch input, estimated
+cloadp pre_p 0 20f
+cloadn pre_n 0 20f
+
+.control
+let failed = 0
+let drop = -1
+let ipair = 0
+
+* operating point
+op
+let drop = vdd_preamp - (pre_p + pre_n) / 2
+let idd = i(vpre) + i(vibias)
+let margin = vector(8)
+let margin[0] = abs(@m.xdut.xip1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[1] = abs(@m.xdut.xip2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[2] = abs(@m.xdut.xip3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[3] = abs(@m.xdut.xip4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[4] = abs(@m.xdut.xin1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[5] = abs(@m.xdut.xin2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[6] = abs(@m.xdut.xin3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[7] = abs(@m.xdut.xin4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_least = vecmin(margin)
+let drop_mv = drop * 1000
+let margin_mv = margin_least * 1000
+let idd_ua = idd * 1e6
+
+* A failed operating point must print nothing, so check that the pair draws
+* current and the outputs sit inside the rails.
+let ipair = abs(@m.xdut.xip1.msky130_fd_pr__nfet_01v8_lvt[id])
+if ipair < 1e-6
+  let failed = 1
+end
+if drop <= 0
+  let failed = 1
+end
+if drop >= vdd_preamp
+  let failed = 1
+end
+
+if failed = 0
+  echo "load_drop_mv = $&drop_mv"
+  echo "vds_margin_mv = $&margin_mv"
+  echo "idd_ua = $&idd_ua"
+end
+
+* differential gain and bandwidth
+ac dec 40 100k 10g
+let gain_ac = mag(v(pre_p) - v(pre_n))
+let gain_low = -1
+let bw_hz = -1
+meas ac gain_low find gain_ac at=100k
+let gain_corner = gain_low / sqrt(2)
+meas ac bw_hz when gain_ac=gain_corner fall=1
+let bw_mhz = bw_hz / 1e6
+
+if gain_low > 0
+  echo "gain = $&gain_low"
+else
+  let failed = 1
+end
+if bw_hz > 0
+  echo "bw_mhz = $&bw_mhz"
+else
+  let failed = 1
+end
+
+if failed > 0
+  echo "preamp_op: a measurement failed"
+  quit 1
+end
+.endc
+
+.end

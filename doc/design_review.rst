@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before design started, by reviewers who saw only the requirements and the
+plan, and again later by a second reading of the plan and the specification. Each row below is a
+fault that a worked case showed, with the fix taken and the test or run that now covers it. Where
+the covering part is not built yet, its row in ``signoff/pending`` is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Noise integrated as an input-referred density to 10 GHz counts the latch noise as it rises
+       above the preamp pole, giving 1.4 to 4.8 mV and failing the noise, whole-circuit and
+       resolution rows.
+     - Serious
+     - The noise bench integrates the output noise at the latch input from 100 kHz to 10 GHz and
+       divides by the low-frequency gain from the tap. The latch's own noise is referred back the
+       same way and both parts are printed.
+     - ``noise`` bench (``noise_preamp_uv``, ``noise_latch_uv``, ``noise_uv``) at every corner.
+       The model's sigma_n beside it is pending (``model``).
+   * - R2
+     - Pumps from the rails set the storage common mode to vdd/2 whatever the preset. At ss_cold
+       it falls to about 0.5 V, the calibration nfets starve and the steps grow 3 to 6 times.
+     - Serious
+     - Each pump charges a small kit capacitor to vmid +/- delta and shares it with the storage,
+       so the step is a ratio times delta, the common mode sits at vmid and each node is limited
+       to vmid +/- delta. Switches are transmission gates.
+     - ``pump`` block bench (steps at five storage voltages), ``offset`` bench, and the
+       ``cal_range`` project row from a storage imbalance set by ``.ic``. The model's step tables
+       at every corner are pending (``model``).
+   * - R3
+     - Grounded-gate triode loads on a fixed tail move the load drop from 0.16 V (ff_hot) to
+       0.55 V (ss_cold), so the gain and the input-referred step spread six times.
+     - Serious
+     - Load gates biased from a replica so the load drop holds between 0.2 and 0.4 V. Step
+       window 60 to 150 uV.
+     - ``preamp_op`` bench printing gain, load drop and pair saturation margin; ``offset`` at
+       every corner.
+   * - R4
+     - Preset in 16 cycles through a diode reference cannot charge 2 x 2 pF, and an nfet preset
+       switch has 20 mV of overdrive at ss_cold.
+     - Serious
+     - PRESET_CYCLES of 128, a preset driver of at least 50 uA that is on only during preset,
+       transmission gates, reset held until vdd and ibias settle.
+     - ``offset`` bench prints vcal at preset release; ``offset``, ``whole`` and ``conversion``
+       start from a 100 ns supply ramp with discharged storage.
+   * - R5
+     - The first CI costing does not fit a 2-core machine, and bisection by re-running a
+       transient would cost 18 CPU-hours for the offset bench alone.
+     - Serious
+     - Trip points inside one transient (a staircase with the pumps idle, read by
+       ``benches/trip.py``), a supply ramp of 100 ns, faults on short rows, a budget redone from
+       the measured cost per cycle.
+     - The CI run's own time, recorded in ``doc/design_notes.rst``.
+   * - R6
+     - Injected noise stepped at the rising edge reaches the latch during regeneration, so
+       decisions correlate and the effective noise is about 0.82 sigma_n.
+     - Minor
+     - The noise source steps at the falling edge and the tap filter time constant is at most
+       1 ns.
+     - ``whole`` and ``conversion`` benches (``trrandom`` delayed by half a period).
+   * - R7
+     - A decision late at the falling edge leaves a runt in the hold latch and dec mid-rail
+       when the pulse generator steers.
+     - Minor
+     - ``pulse_gen`` captures dec and ready at the falling edge in its own latches and pumps
+       nothing when the latch has not resolved. Regeneration time constant at most 0.25 ns at
+       the slow corners.
+     - ``decision`` bench printing ``tau_regen_ps``; the model's unresolved fraction is pending
+       (``model``).
+   * - R8
+     - An offset beyond the range, or a start after a long idle, makes both chop phases decide
+       alike, so a period counts exactly half and a leaking domain reads as quiet.
+     - Minor
+     - Each start calibrates until the pump direction reverses, at most FIRST_CAL, and the
+       result carries a flag set when a calibration never reversed.
+     - ``tests/test_scan_tester.py`` (flag set with a sensor that never reverses, clear with one
+       that does). The sequencer's self-checking bench is pending (``logic``).
+   * - R9
+     - If ibias keeps sinking in power-down the bench reads 10 uA; if the cell opens it, an
+       ideal current source has no path.
+     - Minor
+     - The bench feeds ibias from a pfet mirror on the supply, counts it in the supply current
+       and turns it off in power-down.
+     - ``supply`` and ``powerdown`` benches.
+   * - R10
+     - Transistor calibration runs without noise, so its one-step dither understates the
+       residual, which is a random walk of 120 to 170 uV rms with noise.
+     - Minor
+     - The model prints the noisy residual beside the transistor row.
+     - Pending (``model``).
+   * - R11
+     - The kit models no leakage in cap_mim_m3_1 and no gate leakage, so the bench's hold drift
+       stays under 1 uV while silicon drifts more.
+     - Minor
+     - None in the design. The datasheet states the limitation beside the drift figure.
+     - Datasheet, pending (``datasheet``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With real noise during calibration, a 150 uV step and 225 uV of noise leave a residual
+       of about 0.63 x step x noise in variance (145 uV rms), so about 8% of calibrations end
+       beyond 250 uV. The transistor offset bench calibrates without noise and cannot see it.
+     - Serious
+     - Planned: finer steps for the last part of the 256 cycles, and a model bench that fails
+       when the noisy residual at a stated high percentile exceeds 250 uV at any corner.
+     - Not built yet (``model``, ``S1_noisy_calibration``).
+   * - S2
+     - A step of alpha (Vref - vcal) shrinks towards the end of the range, so a 60 uV step at
+       vmid reaches only 10.7 mV in 256 steps.
+     - Serious
+     - The pump's delta and capacitor ratio are set against the calibration gain so that 256
+       steps from preset cover 20 mV, with the step limits taken at every storage voltage.
+     - ``cal_range`` project row at tt (from a 20 mV imbalance). Every corner is pending
+       (``S2_range_every_corner``).
+   * - S3
+     - Where the sensor's supply joins the downstream end of the segment, its own 160 uA adds
+       about 430 uV of real input and a 10% change reads as 16 uA of leakage.
+     - Serious
+     - The analog and sequencer supplies join the rail upstream of tap_a, so their current
+       bypasses the segment. Every top-level bench is wired that way.
+     - ``benches/bench_parts.sp`` (``bench_rail``), ``benches/control_frame.sp`` and
+       ``benches/whole_frame.sp``.
+   * - S4
+     - After a long idle the held correction drifts to one end of its range, the next start
+       does not reverse within 256 steps and a healthy sensor is flagged.
+     - Serious
+     - Every start runs preset and FIRST_CAL, about 0.4% of a conversion.
+     - ``tests/test_scan_tester.py`` counts one preset for each of two starts.
+   * - S5
+     - Conversion time varies with calibration, and a tester reading after 0.9 ms can read an
+       unfinished count with a clear flag.
+     - Minor
+     - The scanned result carries a done bit, cleared at start and set with the final count and
+       flag. The longest conversion is 204,924 cycles (2.05 ms at 100 MHz).
+     - ``tests/test_scan_tester.py`` (done stays clear while busy; the tester refuses a result
+       without it).

@@ -1,0 +1,114 @@
+"""trip.py against made-up records whose trip points are known."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import trip  # noqa: E402
+
+VDD = 1.8
+PERIOD = 10e-9
+STEP = 1e-9
+
+
+def record(path, trip_volts, start=-1e-3, step=50e-6, cycles=40, windows=1):
+    """Staircase windows with a sensor that trips at trip_volts[k].
+
+    As in the benches, the input for decision c changes at the falling edge before it, and dec
+    settles 2 ns after the rising edge. Reading the input at the falling edge instead of the rising
+    one would pair each decision with the next step and move every trip point by one step.
+    """
+    def staircase(cycle):
+        window, position = divmod(cycle, cycles + 4)
+        inside = 0 <= cycle and window < windows and 2 <= position < cycles + 2
+        return inside, window, (start + step * (position - 2) if inside else 0.0)
+
+    lines = ["time v(clk) v(dec) v(tap_a,tap_b) v(window)"]
+    total = windows * (cycles + 4) + 2
+    for index in range(int(total * PERIOD / STEP)):
+        time = index * STEP
+        phase = time % PERIOD
+        inside, window, vin = staircase(int((time + 0.5 * PERIOD) // PERIOD))
+        decided, decided_window, decided_vin = staircase(int((time - 2e-9) // PERIOD))
+        dec = VDD if decided and decided_vin > trip_volts[decided_window] else 0.0
+        clock = VDD if phase < 0.5 * PERIOD else 0.0
+        marker = VDD if inside else 0.0
+        lines.append(f"{time:.6e} {clock:.3f} {dec:.3f} {vin:.6e} {marker:.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_known_trip(tmp_path):
+    data = tmp_path / "trip.dat"
+    record(data, [310e-6])
+    trips = trip.trip_points(str(data), VDD)
+    assert trips == [pytest.approx(325e-6, abs=1e-9)]
+
+
+def test_negative_trip_keeps_sign(tmp_path):
+    data = tmp_path / "trip.dat"
+    record(data, [-420e-6])
+    trips = trip.trip_points(str(data), VDD)
+    assert trips[0] == pytest.approx(-425e-6, abs=1e-9)
+    assert trip.figure("signed:0", trips) == pytest.approx(-425, abs=1e-3)
+    assert trip.figure("abs:0", trips) == pytest.approx(425, abs=1e-3)
+
+
+def test_difference_in_both_orders(tmp_path):
+    data = tmp_path / "trip.dat"
+    record(data, [110e-6, 310e-6], windows=2)
+    trips = trip.trip_points(str(data), VDD)
+    assert trip.figure("absdiff:0:1", trips) == pytest.approx(200, abs=1e-3)
+    record(data, [310e-6, 110e-6], windows=2)
+    trips = trip.trip_points(str(data), VDD)
+    assert trip.figure("absdiff:0:1", trips) == pytest.approx(200, abs=1e-3)
+
+
+def test_window_starting_above_trip_fails(tmp_path):
+    data = tmp_path / "trip.dat"
+    record(data, [-5e-3])
+    with pytest.raises(trip.TripError, match="starts above"):
+        trip.trip_points(str(data), VDD)
+
+
+def test_window_never_tripping_fails(tmp_path):
+    data = tmp_path / "trip.dat"
+    record(data, [5e-3])
+    with pytest.raises(trip.TripError, match="never reaches"):
+        trip.trip_points(str(data), VDD)
+
+
+def test_garbled_record_fails(tmp_path):
+    data = tmp_path / "trip.dat"
+    record(data, [310e-6])
+    lines = data.read_text().splitlines()
+    lines[50] = lines[50].replace("e-", "x-", 1)
+    data.write_text("\n".join(lines))
+    with pytest.raises(trip.TripError, match="not a number"):
+        trip.trip_points(str(data), VDD)
+
+
+def test_missing_column_fails(tmp_path):
+    data = tmp_path / "trip.dat"
+    data.write_text("time v(clk) v(dec)\n0 0 0\n1e-9 1.8 0\n")
+    with pytest.raises(trip.TripError, match="no column"):
+        trip.trip_points(str(data), VDD)
+
+
+def test_command_line_fails_without_record(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/trip.py"), "offset_cal_uv=abs:0"],
+                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "offset_cal_uv" not in result.stdout
+
+
+def test_command_line_prints_figures(tmp_path):
+    record(tmp_path / "trip.dat", [110e-6, 310e-6], windows=2)
+    result = subprocess.run([sys.executable, str(ROOT / "benches/trip.py"), "offset_raw_uv=abs:0",
+                             "drift_uv=absdiff:0:1"],
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"},
+                            capture_output=True, text=True, check=True)
+    assert result.stdout.split("\n")[:2] == ["offset_raw_uv = 125.0", "drift_uv = 200.0"]
