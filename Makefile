@@ -10,9 +10,10 @@ export TMPDIR := /tmp
 RTL := rtl/sequencer.sv rtl/tsuba_cosim.sv
 BENCH_RTL := benches/scan_tester.sv benches/bench_cosim.sv
 
-# The whole-circuit benches preset for 32 cycles and calibrate 128 after it, to halve their cost.
+# The whole-circuit benches preset for 16 cycles (the driver charges the storage in about 5) and
+# calibrate 128 after it, to halve their cost.
 # The offset bench keeps the full 128 and 256, which the offset rows are stated for.
-SHORT_START := -GPRESET_CYCLES=32 -GFIRST_CAL=128
+SHORT_START := -GPRESET_CYCLES=16 -GFIRST_CAL=128
 
 # vlnggen names its library after the first .v argument, so each one gets a folder and a rename
 define vlnggen
@@ -39,7 +40,7 @@ $(COSIM)/whole/bench.so: $(RTL) $(BENCH_RTL)
 	$(call vlnggen,$(SHORT_START) -GCOUNTED=64 -GMEAS_COUNTED=64 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
 
 $(COSIM)/conversion/bench.so: $(RTL) $(BENCH_RTL)
-	$(call vlnggen,$(SHORT_START) -GCOUNTED=512 -GMEAS_COUNTED=128 -GPERCENT=1 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
+	$(call vlnggen,$(SHORT_START) -GCOUNTED=512 -GMEAS_COUNTED=256 -GPERCENT=1 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
 
 lint:
 	verilator --lint-only -Wall --top-module sequencer rtl/sequencer.sv

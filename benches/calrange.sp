@@ -13,8 +13,8 @@
 .param raw_span=64m
 .param fine_span=4m
 .param rseg_ohm=2
-* storage difference, about 20 mV referred to the input
-.param imbalance=0.2
+* storage difference, about 17 mV referred to the input with kcal near 0.078 at tt
+.param imbalance=0.22
 
 .ic v(xdut.vcal_p)={0.6 * vdd + 0.5 * imbalance} v(xdut.vcal_n)={0.6 * vdd - 0.5 * imbalance}
 
@@ -33,7 +33,7 @@ Vwindow window 0 pwl(0 0 {t_raw} 0 {t_raw + 100p} {vdd} {t_raw + steps * 10n} {v
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
-tran 20p 4160n
+tran 0.5n 4160n
 set wr_singlescale
 set wr_vecnames
 wrdata trip.dat v(clk) v(dec) v(tap_a,tap_b) v(window)

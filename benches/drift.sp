@@ -31,7 +31,7 @@ Vwindow window 0 pwl(0 0 {t_first} 0 {t_first + 100p} {vdd} {t_first + steps * 1
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
-tran 20p 106530n
+tran 0.5n 106530n
 set wr_singlescale
 set wr_vecnames
 wrdata trip.dat v(clk) v(dec) v(tap_a,tap_b) v(window)

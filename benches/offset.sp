@@ -34,7 +34,7 @@ Vwindow window 0 pwl(0 0 {t_raw} 0 {t_raw + 100p} {vdd} {t_raw + steps * 10n} {v
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
-tran 20p 5440n
+tran 0.5n 5440n
 meas tran vcal_preset_p find v(xdut.vcal_p) at=1475n
 meas tran vcal_preset_n find v(xdut.vcal_n) at=1475n
 set wr_singlescale

@@ -4,8 +4,11 @@
 The deck writes trip.dat (wrdata with wr_singlescale and wr_vecnames) holding the clock, dec, the
 input v(tap_a,tap_b) and a window marker that is high while a slow input staircase runs with the
 pumps idle. In each window every decision is the input at a rising clock edge against dec half a
-cycle later; the trip point is the midpoint between the last input that gave 0 and the first that
-gave 1. Figures are named on the command line:
+cycle later. The staircase must start below the trip point and end above it (its first and last
+two decisions 0 and 1). The trip point is the first input plus the zeros counted in steps, less
+half a step: the midpoint of the last 0 and the first 1 for a clean transition, and the point of
+equal odds for a transition that the simulator's tolerances blur over a few steps. Figures are
+named on the command line:
 
     trip.py offset_raw_uv=abs:0 offset_cal_uv=abs:1 drift_uv=absdiff:1:2
 """
@@ -117,16 +120,14 @@ def trip_points(path, vdd):
         for (first, _), (second, _) in zip(decisions, decisions[1:]):
             if second <= first:
                 raise TripError(f"input does not rise through window {start:.4g} s")
-        changes = [index for index in range(1, len(decisions))
-                   if decisions[index][1] != decisions[index - 1][1]]
-        if decisions[0][1]:
+        outcomes = [one for _, one in decisions]
+        if outcomes[0] or outcomes[1]:
             raise TripError(f"window {start:.4g} s starts above the trip point")
-        if not changes:
+        if not (outcomes[-1] and outcomes[-2]):
             raise TripError(f"window {start:.4g} s never reaches the trip point")
-        if len(changes) > 1:
-            raise TripError(f"window {start:.4g} s crosses the trip point {len(changes)} times")
-        index = changes[0]
-        trips.append(0.5 * (decisions[index - 1][0] + decisions[index][0]))
+        step = (decisions[-1][0] - decisions[0][0]) / (len(decisions) - 1)
+        zeros = outcomes.count(False)
+        trips.append(decisions[0][0] + step * (zeros - 0.5))
     return trips
 
 

@@ -1,10 +1,11 @@
 * whole-circuit testbench frame: the sensor on a rail segment, run by the sequencer in d_cosim
-* The including deck gives .model bench_logic (the cosim library) and the parameters vin_uv,
-* noise_pass and sigma_noise.
+* The including deck gives .model bench_logic (the cosim library) and the parameters vin_uv and
+* conversions (0 stops after the noise pass).
 .include cells/tsuba.sp
 .include benches/bench_parts.sp
 
-.param iop=100u
+.param noise_pass=1
+.param iop=500u
 .param rseg_ohm=2
 .param sigma_noise=0
 
@@ -28,36 +29,92 @@ Alogic [dec_d clk_d] [finished_d polarity_d preset_d pump_en_d chop_d cal_d en_d
 Aout [en_d cal_d chop_d pump_en_d preset_d polarity_d finished_d] [en_s cal_s chop_s pump_en_s preset_s polarity finished] to_analog
 
 * Controls reach the sensor through 1 kOhm, the output of a small standard cell. The noise pass
-* holds en high with a series source that is 0 V in the transient.
+* holds en and preset high with series sources that are 0 V in the transient.
 Ven_force en_f en_s {noise_pass * vdd}
 Ren en_f en 1k
 Rcal cal_s cal 1k
 Rchop chop_s chop 1k
 Rpump pump_en_s pump_en 1k
-Rpreset preset_s preset 1k
+Vpreset_force preset_f preset_s {noise_pass * vdd}
+Rpreset preset_f preset 1k
+
+* for the control block
+Bcelsius celsius 0 V = temper
+.csparam supply={vdd}
+.csparam run_conversions={conversions}
 
 .control
-* noise pass: en held high, taps connected, latch in reset
+* KLU breaks .noise, so the Sparse solver is forced whatever the options say.
+option sparse
+
+* Noise pass: supply at vdd, en and preset held high, taps connected, latch in reset (the
+* preamp's state just before each decision). 1 mV across the segment measures it as well.
 op
-let rseg = v(rail_a, rail_b) / 100u
+let rseg = v(rail_a, rail_b) / 500u
 set rseg_value = "$&rseg"
+
+* Preamp and tap network: output noise at the latch input over the low-frequency gain.
 noise v(xdut.xcore.pre_p, xdut.xcore.pre_n) vnoise dec 20 100k 10G
 setplot noise1
-let gain_tap = onoise_spectrum[0] / inoise_spectrum[0]
-set gain_value = "$&gain_tap"
+let gain = onoise_spectrum[0] / inoise_spectrum[0]
+set gain_tap = "$&gain"
 setplot noise2
-let sigma = onoise_total / $gain_value
-set sigma_value = "$&sigma"
-let noise_injected_uv = sigma * 1e6
-echo "noise_injected_uv = $&noise_injected_uv"
-echo "gain_tap = $gain_value"
-alterparam sigma_noise = $sigma_value
-alterparam rseg_ohm = $rseg_value
-alterparam noise_pass = 0
-reset
+let noise = onoise_total / $gain_tap * 1e6
+set noise_preamp_uv = "$&noise"
 
-save dec clk finished
-stop when v(finished) > 0.9
-* the tester raises finished after both scans; 36 us covers the longest conversion bench
-tran 0.5n 36u
+* Latch. It decides while its input pair discharges the integration nodes, and no DC point
+* holds that state: at its balance point in evaluation the pair sits in deep triode, so the
+* regeneration noise there is referred through a gain the real decision never sees. We take the
+* integration-phase result instead, sigma^2 = (kT/Cx) * (4 gamma / A + 2 / A^2): the pair's
+* channel noise integrated on Cx (gamma = 1) plus the kT/Cx that the reset leaves on each node.
+* kT/Cx is the reset noise of one integration node from .noise, integrated to 1 THz because the
+* reset pole sits at a few GHz. A is the integration gain: the largest split of the integration
+* nodes before regeneration reverses it, over the input split at the edge.
+noise v(xdut.xcore.xlatch.integ_p) vnoise dec 20 100k 1T
+setplot noise4
+let reset_v2 = onoise_total^2
+set reset_v2 = "$&reset_v2"
+
+tran 5p 14n
+let threshold_clk = supply / 2
+let t_edge = -1
+let split_integ = -1
+meas tran t_edge when v(clk)=$&threshold_clk rise=2
+let t_window = t_edge + 1n
+let pre_diff = v(xdut.xcore.pre_p) - v(xdut.xcore.pre_n)
+let integ_diff = v(xdut.xcore.xlatch.integ_n) - v(xdut.xcore.xlatch.integ_p)
+meas tran split_pre find pre_diff at=$&t_edge
+meas tran split_integ max integ_diff from=$&t_edge to=$&t_window
+if (t_edge gt 5n) and (split_integ gt 0) and (split_pre gt 0)
+  let gain_integ = split_integ / split_pre
+  let latch_v2 = $reset_v2 * (4 / gain_integ + 2 / gain_integ^2)
+  let noise_preamp_uv = $noise_preamp_uv
+  let noise_latch_uv = sqrt(latch_v2) / $gain_tap * 1e6
+  let noise_uv = sqrt(noise_preamp_uv^2 + noise_latch_uv^2)
+  let kt = 1.380649e-23 * (v(celsius)[0] + 273.15)
+  let integ_cap_ff = kt / $reset_v2 * 1e15
+  let sigma = noise_uv * 1e-6
+  set sigma_value = "$&sigma"
+  echo "noise_uv = $&noise_uv"
+  echo "noise_preamp_uv = $&noise_preamp_uv"
+  echo "noise_latch_uv = $&noise_latch_uv"
+  echo "gain_tap = $gain_tap"
+  echo "gain_integ = $&gain_integ"
+  echo "integ_cap_ff = $&integ_cap_ff"
+else
+  echo "error: the second clock edge or the integration split was not found"
+  quit 1
+end
+
+* Conversions: noise injected from the estimate above, supply ramp, storage discharged.
+if run_conversions > 0
+  alterparam sigma_noise = $sigma_value
+  alterparam rseg_ohm = $rseg_value
+  alterparam noise_pass = 0
+  reset
+  save dec clk finished
+  stop when v(finished) > 0.5
+  * the tester raises finished after both scans; 36 us covers the longest conversion bench
+  tran 0.5n 36u
+end
 .endc

@@ -12,7 +12,7 @@ XMck2p clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 
 XMtail tail clk_int vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ keeps the tail near vss so vcal sets the calibration overdrive
 
 * calibration pair, two fingers a side
-XMcal_p1 stack_p vcal_p tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the input W/L puts kcal near 1 at the latch input
+XMcal_p1 stack_p vcal_p tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12x the input W/L gives kcal of 0.6 (tt) to 1.1 (ss cold) at the latch input
 XMcal_p2 stack_p vcal_p tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcal_n1 stack_n vcal_n tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcal_n2 stack_n vcal_n tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,6 +26,10 @@ XMin_p1 integ_p pre_p stack_p vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0
 XMin_p2 integ_p pre_p stack_p vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin_n1 integ_n pre_n stack_n vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin_n2 integ_n pre_n stack_n vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* integration capacitors
+XMcint_p vss integ_p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 fF, lowers the sampled kT/C noise
+XMcint_n vss integ_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cross-coupled pair. Low-Vt devices keep both halves conducting at the balance point at
 * 1.62 V and -40 C, where regular pfets are off and regeneration slows to about 160 ps.

@@ -15,12 +15,13 @@ PERIOD = 10e-9
 STEP = 1e-9
 
 
-def record(path, trip_volts, start=-1e-3, step=50e-6, cycles=40, windows=1):
+def record(path, trip_volts, start=-1e-3, step=50e-6, cycles=40, windows=1, blur=0.0):
     """Staircase windows with a sensor that trips at trip_volts[k].
 
     As in the benches, the input for decision c changes at the falling edge before it, and dec
     settles 2 ns after the rising edge. Reading the input at the falling edge instead of the rising
-    one would pair each decision with the next step and move every trip point by one step.
+    one would pair each decision with the next step and move every trip point by one step. blur
+    moves the trip point up and down by that much on alternate cycles.
     """
     def staircase(cycle):
         window, position = divmod(cycle, cycles + 4)
@@ -34,7 +35,9 @@ def record(path, trip_volts, start=-1e-3, step=50e-6, cycles=40, windows=1):
         phase = time % PERIOD
         inside, window, vin = staircase(int((time + 0.5 * PERIOD) // PERIOD))
         decided, decided_window, decided_vin = staircase(int((time - 2e-9) // PERIOD))
-        dec = VDD if decided and decided_vin > trip_volts[decided_window] else 0.0
+        cycle = int((time - 2e-9) // PERIOD)
+        level = trip_volts[decided_window] + (blur if cycle % 2 else -blur) if decided else 0.0
+        dec = VDD if decided and decided_vin > level else 0.0
         clock = VDD if phase < 0.5 * PERIOD else 0.0
         marker = VDD if inside else 0.0
         lines.append(f"{time:.6e} {clock:.3f} {dec:.3f} {vin:.6e} {marker:.3f}")
@@ -65,6 +68,14 @@ def test_difference_in_both_orders(tmp_path):
     record(data, [310e-6, 110e-6], windows=2)
     trips = trip.trip_points(str(data), VDD)
     assert trip.figure("absdiff:0:1", trips) == pytest.approx(200, abs=1e-3)
+
+
+def test_blurred_transition_gives_equal_odds(tmp_path):
+    # three steps of alternating decisions around 310 uV
+    data = tmp_path / "trip.dat"
+    record(data, [310e-6], blur=75e-6)
+    trips = trip.trip_points(str(data), VDD)
+    assert abs(trips[0] - 310e-6) <= 25e-6
 
 
 def test_window_starting_above_trip_fails(tmp_path):

@@ -1,0 +1,120 @@
+# tsuba-drop
+
+tsuba-drop is a built-in quiescent-current (IDDQ) sensor IP for SKY130 at 1.8 V. It reads the IR
+drop across a short segment of a core VDD rail and turns it into a count that is read through
+scan. A clocked latch is held near its metastable point, so each decision is a coin toss biased by
+the input. The sequencer counts the decisions that follow the input's sign, calibrates the latch
+between measurement periods on two charge-pumped storage voltages, and chops the input within
+each period so that what offset remains cancels. One instance sits on each power domain, so
+wafer-sort screening can name the domain that leaks.
+
+```
+ rail_a ──R_seg── rail_b          vdd (joins rail_a), vss, ibias, clk
+   │                │
+ tap_a            tap_b
+ ┌─┴────────────────┴─┐ out_p  ┌─────────┐ pre_p  ┌──────────────────┐ dec   ┌───────────┐
+ │ tap_network        ├───────►│ preamp  ├───────►│ latch            ├──────►│ sequencer ├─► scan_out
+ │ chop, clamp, LPF   │ out_n  │ lvt pair│ pre_n  │ cal nfets inside │       │ (RTL)     │
+ └─────────▲──────────┘        └─────────┘        └──▲────────────▲──┘       └─┬─────────┘
+           │ cal, chop             core = preamp + latch  vcal_p    │ vcal_n     │ en cal chop
+           │                                     ┌───────┴────────────┴──┐      │ pump_en preset
+           └─────────────────────────────────────┤ cal_pump, both sides  │◄─────┤
+                                                 └──────────▲────────────┘      │
+                                                      pulse_gen ◄── dec, ready, pump_en, clk
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+```
+make          # builds the cosimulation libraries and runs one whole-circuit conversion at tt
+make test     # builds everything, runs the own tests and `signoff run`, prints signoff/pending
+```
+
+`make test` needs the machine's EDA tools: ngspice 45 (with d_cosim and `vlnggen`), Verilator 5,
+Icarus Verilog, Yosys with read_slang, Python 3 with pytest (`.ci/run` installs pytest), and the
+sign-off command `signoff`. `signoff` is the project's sign-off: its last line is its verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, `signoff/pending`, which `make test` prints.
+
+## Ports of the analog top (cells/tsuba.sp)
+
+| port | kind | description |
+|---|---|---|
+| vdd, vss | supply | analog supply, 1.62 to 1.98 V. vdd joins the rail upstream of tap_a, so the sensor's own current never flows through the segment it measures |
+| tap_a, tap_b | analog in | upstream and downstream ends of the rail segment |
+| ibias | analog in | 10 uA sunk into an nfet diode, counted in the supply current |
+| clk | digital in | 100 MHz, 50% duty; high phase evaluates, low phase resets and pumps |
+| en | digital in | 0 powers the preamp, the references and the pumps down |
+| cal | digital in | 1 disconnects the taps, clamps out_p and out_n to vdd and shorts them |
+| chop | digital in | 1 crosses the taps |
+| pump_en | digital in | captured at the rising edge; that decision pumps the calibration |
+| preset | digital in | 1 drives both storage nodes to vmid (0.6 vdd) with a 64 uA driver |
+| dec | digital out | 1 when out_p was above out_n; valid 4 ns after the rising edge until the next decision |
+
+The sequencer's supply joins the rail upstream of tap_a too.
+
+## How it works
+
+The tap network passes tap_a and tap_b through pfet switches into 0.5 pF MIM filters (a time
+constant near 0.5 ns). The preamp is an nfet_01v8_lvt pair with its gates at the rail and
+triode pfet loads. A replica finger stacked on a pfet diode biases the load gates so that the
+load drop stays near 0.3 V at every corner without an amplifier loop, which holds the gain
+between 7.5 and 9.5. The latch is a clocked cross-coupled latch whose input devices sit in series
+with calibration nfets driven by vcal_p and vcal_n; an SR latch holds dec through the reset
+phase and a `ready` flag says whether this evaluation resolved.
+
+During calibration the taps are disconnected and both preamp inputs sit at vdd. After each
+decision the pulse generator fires, in the clock's low phase, a charge pulse that takes a 2.6 fF
+pump capacitor to vmid + delta or vmid - delta (delta = 0.12 vdd), then a share pulse that
+connects it to the 2 pF storage node. Each step is therefore alpha (Vref - vcal) with alpha near
+0.0025, and the side whose path conducted more steps down. Nothing is pumped when the decision
+did not resolve (ready low).
+
+## Sequencer (rtl/sequencer.sv)
+
+The sequencer runs on the falling edge. Each start presets the storage for PRESET_CYCLES,
+calibrates FIRST_CAL decisions, and then alternates measurement periods of MEAS_COUNTED counted
+decisions, chopped A B B A in quarters with BLANK decisions after every change of cal or chop,
+with calibration periods that last at least CAL_CYCLES and until the pump direction reverses (at
+most FIRST_CAL). A decision counts as one when dec XOR chop is 1, that is when tap_a was above
+tap_b.
+
+| parameter | default | meaning |
+|---|---|---|
+| PRESET_CYCLES | 128 | preset at each start |
+| FIRST_CAL | 256 | first calibration after preset |
+| CAL_CYCLES | 32 | least calibration per period |
+| MEAS_COUNTED | 128 | counted decisions per period |
+| BLANK | 4 | decisions neither counted nor pumped after a change of cal or chop |
+| COUNTED | 65536 | counted decisions per conversion |
+
+The scan register holds 19 bits, shifted out LSB first on the falling edge while scan_en is
+high:
+
+| bits | field |
+|---|---|
+| 16:0 | count of ones |
+| 17 | range flag: some calibration period never reversed |
+| 18 | done: cleared at start, set with the final count and flag |
+
+A conversion takes 90,460 cycles (0.90 ms at 100 MHz) when every calibration reverses after
+CAL_CYCLES, and at most 204,924 cycles (2.05 ms) when none reverses.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, sizes with their reasons |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | ngspice testbenches, the scan tester and `trip.py`, which reads trip points |
+| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| tests/ | own tests (pytest), test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design notes and the design review table |
+
+The technique follows "IDDQ Test Using Built-In Current Sensing of Supply Line Voltage Drop"
+(sections 2.1 to 2.4) and "A Practical Built-In Current Sensor for IDDQ Testing" (sections 2.D and
+2.F), carried from 350 nm to SKY130 at 1.8 V.
