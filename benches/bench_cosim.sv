@@ -19,7 +19,7 @@ module bench_cosim #(
     logic rst_n;
     logic start;
     logic scan_en;
-    logic positive;
+    logic negative;
     logic finished;
     logic [6:0] sequencer_out;
 
@@ -43,10 +43,10 @@ module bench_cosim #(
         .PERCENT(PERCENT)
     ) tester (
         .digital_in ({sequencer_out[6], sequencer_out[5], clk}),
-        .digital_out({finished, positive, scan_en, start, rst_n})
+        .digital_out({finished, negative, scan_en, start, rst_n})
     );
 
-    // en, cal, chop, pump_en, preset, load polarity, tester finished
-    assign digital_out = {finished, positive, sequencer_out[4:0]};
+    // en, cal, chop, pump_en, preset, load reversed, tester finished
+    assign digital_out = {finished, negative, sequencer_out[4:0]};
 
 endmodule

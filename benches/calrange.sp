@@ -3,18 +3,20 @@
 .param powered=1
 .include benches/control_frame.sp
 
+* The preamp takes about 90 ns to wake, so the first staircase starts 20 cycles after en.
 .param t_on=195n
-.param t_raw=235n
-.param t_cal=875n
-.param t_pump=915n
-.param t_cal_end=3475n
-.param t_fine=3515n
+.param t_raw=395n
+.param t_cal=1035n
+.param t_pump=1075n
+.param t_cal_end=3635n
+.param t_fine=3675n
 .param steps=64
 .param raw_span=64m
 .param fine_span=4m
 .param rseg_ohm=2
-* storage difference, about 17 mV referred to the input with kcal near 0.078 at tt
-.param imbalance=0.22
+* storage difference: about 13 mV at the input at vmid (kcal 0.078 at tt), more because the
+* calibration gain rises away from vmid; the cal_range_start row holds it at 15 mV or more
+.param imbalance=0.17
 
 .ic v(xdut.vcal_p)={0.6 * vdd + 0.5 * imbalance} v(xdut.vcal_n)={0.6 * vdd - 0.5 * imbalance}
 
@@ -33,7 +35,7 @@ Vwindow window 0 pwl(0 0 {t_raw} 0 {t_raw + 100p} {vdd} {t_raw + steps * 10n} {v
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
-tran 0.5n 4160n
+tran 0.5n 4320n
 set wr_singlescale
 set wr_vecnames
 wrdata trip.dat v(clk) v(dec) v(tap_a,tap_b) v(window)

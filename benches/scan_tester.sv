@@ -1,7 +1,9 @@
 // Testbench-side tester for the whole-circuit benches: resets the sequencer, runs one conversion per
 // load polarity, reads each result through scan and prints the decisions that took the input's sign.
 // It runs on the rising edge, half a cycle away from the sequencer's falling edge. Each report starts
-// with a newline because ngspice's progress line ends in a bare carriage return.
+// with a newline because ngspice's progress line ends in a bare carriage return. Every output starts
+// at 0, because an output that started at 1 read 0 in a transient that followed an earlier one and
+// a reset in the same deck.
 
 module scan_tester #(
     parameter int RESET_CYCLES = 40,
@@ -32,6 +34,7 @@ module scan_tester #(
     logic start;
     logic scan_en;
     logic positive;
+    logic negative;
     logic finished;
 
     state_t                 state = RESET;
@@ -47,7 +50,8 @@ module scan_tester #(
     assign scan_out = digital_in[2];
 
     assign finished    = (state == FINISHED);
-    assign digital_out = {finished, positive, scan_en, start, rst_n};
+    assign negative    = !positive;
+    assign digital_out = {finished, negative, scan_en, start, rst_n};
 
     initial begin
         rst_n    = 1'b0;

@@ -6,12 +6,13 @@
 
 .param noise_pass=1
 .param iop=500u
+.param iop_gain=3m
 .param rseg_ohm=2
 .param sigma_noise=0
 
 * rail: the sensor's supply joins rail_a, the load hangs on rail_b
 Xrail rail_a rail_b bench_rail powered={noise_pass}
-Bload rail_b 0 I = {noise_pass * iop} + {(1 - noise_pass) * vin_uv * 1e-6 / rseg_ohm} * (v(polarity) > {0.5 * vdd} ? 1 : -1)
+Bload rail_b 0 I = {noise_pass} * (time < 5n ? iop : iop_gain) + {(1 - noise_pass) * vin_uv * 1e-6 / rseg_ohm} * (v(negative) > {0.5 * vdd} ? -1 : 1)
 
 * tap_a picks up the injected noise, one Gaussian value a clock period, stepping at the falling edge
 Vnoise tap_a rail_a dc 0 ac 1 trrandom(2 10n 5n {sigma_noise} 0)
@@ -25,8 +26,8 @@ Xdut tap_a rail_b ibias clk en cal chop pump_en preset dec rail_a 0 tsuba
 .model to_digital adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 Ain [clk dec] [clk_d dec_d] to_digital
-Alogic [dec_d clk_d] [finished_d polarity_d preset_d pump_en_d chop_d cal_d en_d] bench_logic
-Aout [en_d cal_d chop_d pump_en_d preset_d polarity_d finished_d] [en_s cal_s chop_s pump_en_s preset_s polarity finished] to_analog
+Alogic [dec_d clk_d] [finished_d negative_d preset_d pump_en_d chop_d cal_d en_d] bench_logic
+Aout [en_d cal_d chop_d pump_en_d preset_d negative_d finished_d] [en_s cal_s chop_s pump_en_s preset_s negative finished] to_analog
 
 * Controls reach the sensor through 1 kOhm, the output of a small standard cell. The noise pass
 * holds en and preset high with series sources that are 0 V in the transient.
@@ -69,7 +70,9 @@ set noise_preamp_uv = "$&noise"
 * channel noise integrated on Cx (gamma = 1) plus the kT/Cx that the reset leaves on each node.
 * kT/Cx is the reset noise of one integration node from .noise, integrated to 1 THz because the
 * reset pole sits at a few GHz. A is the integration gain: the largest split of the integration
-* nodes before regeneration reverses it, over the input split at the edge.
+* nodes before regeneration reverses it, over the input split at the edge. For that the segment
+* carries 6 mV from 5 ns, about 50 mV at the latch, so the latch's own offset (about 9 mV sigma)
+* cannot turn the integration round.
 noise v(xdut.xcore.xlatch.integ_p) vnoise dec 20 100k 1T
 setplot noise4
 let reset_v2 = onoise_total^2
@@ -84,9 +87,10 @@ let t_window = t_edge + 1n
 let pre_diff = v(xdut.xcore.pre_p) - v(xdut.xcore.pre_n)
 let integ_diff = v(xdut.xcore.xlatch.integ_n) - v(xdut.xcore.xlatch.integ_p)
 meas tran split_pre find pre_diff at=$&t_edge
-meas tran split_integ max integ_diff from=$&t_edge to=$&t_window
-if (t_edge gt 5n) and (split_integ gt 0) and (split_pre gt 0)
-  let gain_integ = split_integ / split_pre
+let integ_along = integ_diff * split_pre / abs(split_pre)
+meas tran split_integ max integ_along from=$&t_edge to=$&t_window
+if (t_edge gt 5n) and (split_integ gt 0) and (abs(split_pre) gt 0)
+  let gain_integ = split_integ / abs(split_pre)
   let latch_v2 = $reset_v2 * (4 / gain_integ + 2 / gain_integ^2)
   let noise_preamp_uv = $noise_preamp_uv
   let noise_latch_uv = sqrt(latch_v2) / $gain_tap * 1e6

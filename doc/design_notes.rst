@@ -62,3 +62,50 @@ Transient step cap
    ``tran 20p ...`` also caps the internal step at 20 ps, which cost 500 points a clock cycle.
    The benches give a step of 0.5 ns or 0.1 ns and let the error control choose. The supply
    current agreed within 0.5 % between the two at tt (122.9 and 122.9 uA in calibration).
+
+Load polarity lost across the noise pass
+   After the noise pass gained a short transient (for the latch's integration gain), the first
+   whole-circuit conversion ran at the negative input and read 0 of 64 ones in both conversions.
+   The tester's polarity output started at 1, and in the transient that followed the first one
+   and a reset it read 0 from the start. Every output of the tester now starts at 0 (the load is
+   reversed while ``negative`` is high). Shown by ``signoff sim signoff/tsuba.toml whole
+   --corner tt``, sample 1, and by a small deck with an ideal sensor that runs two transients
+   with a reset between them.
+
+Integration gain under mismatch
+   With mismatch, the latch's own offset (about 9 mV sigma at its input) turned the
+   integration round in sample 2, and the latch noise estimate found no split. The gain is now
+   taken with 6 mV across the segment (about 50 mV at the latch), along the sign of the input
+   split. At tt without mismatch it moved from 2.172 to 2.161, so the integration is linear
+   there. Shown by the whole bench at tt, samples 1 and 2, and the noise bench at tt.
+
+Preamp wake-up before a trip point
+   The calibration-range run started its first staircase 4 cycles after en, while the preamp
+   takes about 90 ns to wake (its L = 4 mirror carries about 1.9 pF of gate), so its first two
+   decisions were 1 at -32 mV. The staircase now starts 20 cycles after en. Shown by
+   ``signoff sim signoff/tsuba.toml calrange --corner tt``.
+
+Blurred trip points after calibration
+   Read at tt without noise, the decisions after calibration alternate over about 750 uV of
+   input instead of switching once (about 1.3 mV in the calibration-range run, where the storage
+   is far from balance). Newton's tolerance alone is about reltol x 1.5 V = 1.5 mV at the latch
+   input, about 180 uV at the tap, and the rest is not yet explained. ``trip.py`` now counts the
+   zeros of a staircase that starts below and ends above the trip point, which gives the point
+   of equal odds and equals the midpoint for a clean switch. Shown by the offset bench at tt
+   (``offset_cal_uv`` = 32 uV nominal).
+
+Cost of the cosimulation benches
+   ngspice lowers trtol from 7 to 1 when a circuit holds XSPICE devices, and the whole-circuit
+   benches then cost about 1.2 s of CPU a clock cycle at tt, against about 0.4 s for the
+   analog-only benches. Restoring trtol = 7 (``set xtrtol=7``) made the whole bench about three
+   times faster but gave 61 of 64 decisions at +2 mV where trtol = 1 gave 64 (tt, sample 1), so
+   the cosimulation benches keep ngspice's own setting. The whole and conversion benches pass
+   short values to the sequencer instead (PRESET_CYCLES 16, FIRST_CAL 128, and MEAS_COUNTED 256
+   for the conversion), which cuts about a third of their cycles.
+
+Calibration range at tt
+   From a storage imbalance of 0.22 V (about 17 mV at the input at vmid, 18.7 mV measured
+   because the calibration gain rises away from vmid), 256 calibration cycles left about 1.1 mV
+   of offset, against 250 uV. At about 80 uV a step the range is used up near the end of
+   FIRST_CAL, as the second review (S2) predicted. This is the first recorded attempt at the
+   ``cal_range`` row; it stays in ``signoff/pending``.

@@ -17,7 +17,7 @@ module bench_cosim_tb;
     logic       sign_dec;
 
     assign chop     = outputs[2];
-    assign positive = outputs[5];
+    assign positive = !outputs[5];
     assign sign_dec = chop ^ positive;
 
     always #5 clk = ~clk;
