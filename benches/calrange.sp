@@ -14,9 +14,9 @@
 .param raw_span=64m
 .param fine_span=4m
 .param rseg_ohm=2
-* storage difference: about 13 mV at the input at vmid (kcal 0.078 at tt), more because the
-* calibration gain rises away from vmid; the cal_range_start row holds it at 15 mV or more
-.param imbalance=0.17
+* storage difference: about 15 mV at the input at vmid (kcal 0.078 at tt); 0.17 V gave 13.7 mV,
+* so the cal_range_start row holds the start at 15 mV or more
+.param imbalance=0.19
 
 .ic v(xdut.vcal_p)={0.6 * vdd + 0.5 * imbalance} v(xdut.vcal_n)={0.6 * vdd - 0.5 * imbalance}
 

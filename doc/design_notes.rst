@@ -60,8 +60,9 @@ Progress output inside figure lines
 
 Transient step cap
    ``tran 20p ...`` also caps the internal step at 20 ps, which cost 500 points a clock cycle.
-   The benches give a step of 0.5 ns or 0.1 ns and let the error control choose. The supply
-   current agreed within 0.5 % between the two at tt (122.9 and 122.9 uA in calibration).
+   The benches give a step of 0.5 ns (0.1 ns for the supply bench) and let the error control
+   choose. The supply current in calibration came out at 122.9 uA with both a 20 ps and a 100 ps
+   step at tt, while a 1 ns step moved the measurement-phase figure from 104 to 111 uA.
 
 Load polarity lost across the noise pass
    After the noise pass gained a short transient (for the latch's integration gain), the first
@@ -104,8 +105,63 @@ Cost of the cosimulation benches
    for the conversion), which cuts about a third of their cycles.
 
 Calibration range at tt
-   From a storage imbalance of 0.22 V (about 17 mV at the input at vmid, 18.7 mV measured
-   because the calibration gain rises away from vmid), 256 calibration cycles left about 1.1 mV
-   of offset, against 250 uV. At about 80 uV a step the range is used up near the end of
-   FIRST_CAL, as the second review (S2) predicted. This is the first recorded attempt at the
-   ``cal_range`` row; it stays in ``signoff/pending``.
+   The ``cal_range`` row asks for at most 250 uV after 256 cycles from an imbalance worth at
+   least 15 mV, set by ``.ic`` on the storage. Four runs of
+   ``signoff sim signoff/tsuba.toml calrange --corner tt`` are recorded, all on the schematic:
+
+   ==========  ===============  ==============  ==========================================
+   imbalance   start            after 256       note
+   ==========  ===============  ==============  ==========================================
+   0.20 V      18.7 mV          about 1.1 mV    first staircase before the preamp woke
+   0.22 V      22.8 mV          1360 uV
+   0.17 V      13.7 mV          1297 uV         start below 15 mV, so ``cal_range_start``
+   0.19 V      18.7 mV          1234 uV         the bench as it now stands
+   ==========  ===============  ==============  ==========================================
+
+   The residual does not grow with the start, so the range is not what limits it. It is the
+   same loop error that the offset row shows (below). The row stays in ``signoff/pending``.
+
+Offset after calibration
+   The offset bench (8 samples at each corner) leaves up to 832 uV after 256 calibration cycles
+   (ss_hot; tt 790 uV, ff_hot 346 uV, ss_cold 146 uV), against 250 uV. A rerun of tt sample 6
+   with the storage voltages written out shows the loop wandering instead of dithering by one
+   step: runs of up to 15 like decisions, stretches of 0011 patterns, and a storage difference
+   that swings between -3.5 and +8.7 mV (about -270 to +680 uV at the input). That points to a
+   decision that depends on the one before it, or to charge that each decision moves onto the
+   storage through the calibration gates, by about a step or more. It is the first recorded
+   attempt at the row and the cause is open. Chopping cancels this offset in the count, which is
+   why the whole-circuit rows are met. Shown by ``signoff run signoff/tsuba.toml`` (offset
+   bench) and by the tt sample 6 deck rerun with ``wrdata`` of the storage nodes.
+
+Drift staircase too narrow
+   The drift bench read its trip points on a +/-300 uV staircase, and 2 of 3 ff_hot samples ended
+   calibration beyond it, so they gave no figure. The staircase now spans +/-1 mV in 10 uV
+   steps, and the transient's largest step is 10 ns so the 100 us hold costs a few thousand
+   points instead of 200,000 (it had taken 16 minutes a run). Shown by ``signoff run``.
+
+CI cost and budget
+------------------
+
+The plan budgeted 32,000 simulated clock cycles of the top at an estimated 0.2 s a cycle. The
+first full ``signoff run signoff/tsuba.toml`` on this 8-core machine measured, with 8 runs at a
+time:
+
+=====================  ======  =============  =======================  ===============
+bench                  runs    cycles a run   wall time a run          CPU a cycle
+=====================  ======  =============  =======================  ===============
+whole (cosimulation)   8       about 520      480 to 560 s             about 1.0 s
+conversion             2       about 1,510    about 1,500 s            about 1.0 s
+offset                 32      545            about 400 s              about 0.75 s
+drift                  3       about 650      about 950 s              (hold, see above)
+calrange               1       about 430      175 s                    about 0.4 s
+supply                 1       72             43 s                     about 0.6 s
+=====================  ======  =============  =======================  ===============
+
+That is about 33,000 cycles, near the plan's count, but at 0.75 to 1 s a cycle rather than 0.2 s:
+the top holds about 270 MOSFETs, and ngspice lowers trtol to 1 wherever an XSPICE device is
+present. The whole spec check took 55 minutes and the fault check 1 minute, so the sign-off run
+took 57 minutes against the aim of 30 for the whole CI. On 2 cores the same run would take
+about 4 hours. The benches are now listed longest first, so the scheduler starts the two
+conversion runs at once instead of last. Bringing CI near 30 minutes needs a cheaper cycle
+(fewer devices in ``pulse_gen``, a verified looser trtol) or fewer offset cycles; this is listed
+as ``ci_time`` in ``signoff/pending``.

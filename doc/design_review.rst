@@ -132,8 +132,9 @@ Second review
      - Serious
      - The pump's delta and capacitor ratio are set against the calibration gain so that 256
        steps from preset cover 20 mV, with the step limits taken at every storage voltage.
-     - ``cal_range`` project row at tt (from a 20 mV imbalance). Every corner is pending
-       (``S2_range_every_corner``).
+     - ``cal_range`` project row at tt (an imbalance worth 18.7 mV, held at 15 mV or more by
+       ``cal_range_start``), still missed for a loop error rather than the range. Every corner
+       is pending (``S2_range_every_corner``).
    * - S3
      - Where the sensor's supply joins the downstream end of the segment, its own 160 uA adds
        about 430 uV of real input and a 10% change reads as 16 uA of leakage.

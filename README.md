@@ -25,7 +25,30 @@ wafer-sort screening can name the domain that leaks.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by
+`signoff run signoff/tsuba.toml` on 2026-12-20 at the corners and mismatch samples that each row
+names. Noise is a .noise estimate, as ngspice's devices are silent in transient.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 75.6 to 78.1% (tt, 2 samples, both signs) | met |
+| whole_circuit | at least 62 of 64 at +/-2 mV | 64 of 64 at every corner, 2 samples, both signs | met |
+| noise | at most 500 uV | 347 uV (ff_hot); 282 uV at tt | met |
+| decision_time | at most 4 ns | 1.68 ns (ss_hot); 1.09 ns at tt | met, schematic |
+| pair_saturation | at least 0 mV | 356 mV (ss_cold) | met |
+| supply_current | at most 200 uA | 124.6 uA (tt, calibration); 105.3 uA in measurement | met |
+| offset_after_cal | at most 250 uV | 832 uV (ss_hot, 8 samples) | missed, pending |
+| offset_before_cal | reported | up to 4.4 mV (ss_cold, 8 samples) | reported |
+| hold_drift | at most 20 uV | 10 uV in 1 of 3 samples; the other 2 fell outside the staircase | not measured, pending |
+| powerdown_current (stretch) | at most 100 nA | 1072 nA (ff_hot, 85 C) | missed, stretch |
+| resolution, model_pump_step | 8 uV, 15% | model not built | pending |
+| logic_bench, logic_reset, flow rows | 0 | not built | pending |
+| cal_range (project) | at most 250 uV | 1234 uV from an 18.7 mV start (tt) | missed, pending |
+
+The preamp holds a gain of 8.3 at tt and 9.3 at ss_cold with a load drop of 0.29 to 0.31 V, and
+the injected noise of the whole-circuit benches (the same estimate as the noise row) is 275 to
+278 uV at tt. The open items and their reasons are in `signoff/pending`, and the failures met on
+the way are in `doc/design_notes.rst`.
 
 ## Getting started
 
