@@ -137,7 +137,9 @@ Drift staircase too narrow
    The drift bench read its trip points on a +/-300 uV staircase, and 2 of 3 ff_hot samples ended
    calibration beyond it, so they gave no figure. The staircase now spans +/-1 mV in 10 uV
    steps, and the transient's largest step is 10 ns so the 100 us hold costs a few thousand
-   points instead of 200,000 (it had taken 16 minutes a run). Shown by ``signoff run``.
+   points instead of 200,000 (it had taken 16 minutes a run). Samples 1 and 2 still end
+   calibration more than 1 mV off and give no figure, which is the loop error above. Shown by
+   ``signoff run`` and by ``signoff sim signoff/tsuba.toml drift --corner ff_hot``.
 
 CI cost and budget
 ------------------

@@ -6,7 +6,9 @@ scan. A clocked latch is held near its metastable point, so each decision is a c
 the input. The sequencer counts the decisions that follow the input's sign, calibrates the latch
 between measurement periods on two charge-pumped storage voltages, and chops the input within
 each period so that what offset remains cancels. One instance sits on each power domain, so
-wafer-sort screening can name the domain that leaks.
+wafer-sort screening can name the domain that leaks. On a fresh machine, `make` runs one
+whole-circuit conversion at the typical corner and `make test` builds everything and runs every
+check (see Getting started).
 
 ```
  rail_a ──R_seg── rail_b          vdd (joins rail_a), vss, ibias, clk
@@ -39,7 +41,7 @@ names. Noise is a .noise estimate, as ngspice's devices are silent in transient.
 | supply_current | at most 200 uA | 124.6 uA (tt, calibration); 105.3 uA in measurement | met |
 | offset_after_cal | at most 250 uV | 832 uV (ss_hot, 8 samples) | missed, pending |
 | offset_before_cal | reported | up to 4.4 mV (ss_cold, 8 samples) | reported |
-| hold_drift | at most 20 uV | 10 uV in 1 of 3 samples; the other 2 fell outside the staircase | not measured, pending |
+| hold_drift | at most 20 uV | 10 uV in 1 of 3 samples (ff_hot); the other 2 end calibration over 1 mV off | not measured, pending |
 | powerdown_current (stretch) | at most 100 nA | 1072 nA (ff_hot, 85 C) | missed, stretch |
 | resolution, model_pump_step | 8 uV, 15% | model not built | pending |
 | logic_bench, logic_reset, flow rows | 0 | not built | pending |
@@ -85,8 +87,10 @@ The sequencer's supply joins the rail upstream of tap_a too.
 The tap network passes tap_a and tap_b through pfet switches into 0.5 pF MIM filters (a time
 constant near 0.5 ns). The preamp is an nfet_01v8_lvt pair with its gates at the rail and
 triode pfet loads. A replica finger stacked on a pfet diode biases the load gates so that the
-load drop stays near 0.3 V at every corner without an amplifier loop, which holds the gain
-between 7.5 and 9.5. The latch is a clocked cross-coupled latch whose input devices sit in series
+load drop stays near 0.3 V without an amplifier loop: 0.27 to 0.35 V and a gain of 7.6 to 9.3
+over tt, ss at 1.62 V (-40 and 85 C) and ff at 1.98 V (-40 and 85 C), from `benches/preamp_op.sp`
+run at each on the schematic. With no feedback amplifier in the sensor, there is no stability or
+start-up row. The latch is a clocked cross-coupled latch whose input devices sit in series
 with calibration nfets driven by vcal_p and vcal_n; an SR latch holds dec through the reset
 phase and a `ready` flag says whether this evaluation resolved.
 
