@@ -163,7 +163,8 @@ That is about 33,000 cycles, near the plan's count, but at 0.75 to 1 s a cycle r
 the top holds about 270 MOSFETs, and ngspice lowers trtol to 1 wherever an XSPICE device is
 present. The whole spec check took 55 minutes and the fault check 1 minute, so the sign-off run
 took 57 minutes against the aim of 30 for the whole CI. On 2 cores the same run would take
-about 4 hours. The benches are now listed longest first, so the scheduler starts the two
-conversion runs at once instead of last. Bringing CI near 30 minutes needs a cheaper cycle
+about 4 hours. The run schedules the benches in the order of the specification's rows, so the
+two conversion runs, the longest, start only after the offset, noise, decision, drift and whole
+runs, and run alone at the end. Bringing CI near 30 minutes needs a cheaper cycle
 (fewer devices in ``pulse_gen``, a verified looser trtol) or fewer offset cycles; this is listed
 as ``ci_time`` in ``signoff/pending``.
