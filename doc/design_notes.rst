@@ -165,6 +165,7 @@ present. The whole spec check took 55 minutes and the fault check 1 minute, so t
 took 57 minutes against the aim of 30 for the whole CI. On 2 cores the same run would take
 about 4 hours. The run schedules the benches in the order of the specification's rows, so the
 two conversion runs, the longest, start only after the offset, noise, decision, drift and whole
-runs, and run alone at the end. Bringing CI near 30 minutes needs a cheaper cycle
+runs, and run alone at the end. A whole ``.ci/run`` in a clean clone then took 50 minutes of
+wall time and 291 CPU-minutes. Bringing CI near 30 minutes needs a cheaper cycle
 (fewer devices in ``pulse_gen``, a verified looser trtol) or fewer offset cycles; this is listed
 as ``ci_time`` in ``signoff/pending``.
