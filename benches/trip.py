@@ -7,10 +7,9 @@ pumps idle. In each window every decision is the input at a rising clock edge ag
 cycle later. The staircase must start below the trip point and end above it (its first and last
 two decisions 0 and 1). The trip point is the first input plus the zeros counted in steps, less
 half a step: the midpoint of the last 0 and the first 1 for a clean transition, and the point of
-equal odds for a transition that the simulator's tolerances blur over a few steps. Figures are
-named on the command line:
+equal odds for a transition blurred over a few steps. Figures are named on the command line:
 
-    trip.py offset_raw_uv=abs:0 offset_cal_uv=abs:1 drift_uv=absdiff:1:2
+    trip.py offset_raw_uv=abs:0 offset_cal_uv=abs:1 drift_uv=absdiff:0:1
 """
 
 import math

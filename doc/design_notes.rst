@@ -138,7 +138,8 @@ Drift staircase too narrow
    calibration beyond it, so they gave no figure. The staircase now spans +/-1 mV in 10 uV
    steps, and the transient's largest step is 10 ns so the 100 us hold costs a few thousand
    points instead of 200,000 (it had taken 16 minutes a run). Samples 1 and 2 still end
-   calibration more than 1 mV off and give no figure, which is the loop error above. Shown by
+   calibration more than 1 mV off and give no figure, which is the loop error above. Sample 3
+   read the same trip point (-86 uV) before and after the hold, less than one 10 uV step apart. Shown by
    ``signoff run`` and by ``signoff sim signoff/tsuba.toml drift --corner ff_hot``.
 
 CI cost and budget
