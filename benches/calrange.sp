@@ -27,6 +27,7 @@ Vpreset preset_s 0 0
 Vcal cal_s 0 pwl(0 0 {t_cal} 0 {t_cal + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
 Vpump pump_en_s 0 pwl(0 0 {t_pump} 0 {t_pump + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
 Vchop chop_s 0 0
+Vfine fine_s 0 0
 
 Bload tap_b 0 I = (time >= t_raw && time < t_raw + steps * 10n ? -0.5 * raw_span + raw_span / steps * floor((time - t_raw) / 10n) :
 + (time >= t_fine && time < t_fine + steps * 10n ? -0.5 * fine_span + fine_span / steps * floor((time - t_fine) / 10n) : 0)) / rseg_ohm

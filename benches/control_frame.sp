@@ -11,7 +11,7 @@ Xclock clock_source clk tap_a 0 bench_clock
 * ammeters for the supply and bias currents
 Vidd tap_a vdd_dut 0
 Vibias ibias_pin ibias 0
-Xdut tap_a tap_b ibias clk en cal chop pump_en preset dec vdd_dut 0 tsuba
+Xdut tap_a tap_b ibias clk en cal chop pump_en fine preset dec ready vdd_dut 0 tsuba
 
 * controls through 1 kOhm, the output of a small standard cell
 Ren en_s en 1k
@@ -19,3 +19,4 @@ Rcal cal_s cal 1k
 Rchop chop_s chop 1k
 Rpump pump_en_s pump_en 1k
 Rpreset preset_s preset 1k
+Rfine fine_s fine 1k

@@ -1,5 +1,7 @@
 * decision: trip point, decision time at +/-100 uV about it, regeneration time constant, kcal
+.include cells/preamp_bias.sp
 .include cells/core.sp
+.include cells/latch_out.sp
 .include benches/bench_parts.sp
 
 .param vdd=1.8
@@ -59,7 +61,17 @@ Rtap_n tap_n in_n 650
 Ctap_p in_p 0 500f
 Ctap_n in_n 0 500f
 
-Xcore in_p in_n vcal_p vcal_n clk ibias en dec ready vdd 0 core
+* preamp, core and latch output as the analog top wires them, with its wire estimates
+Xbias ibias en pre_p pre_n pair_tail vdd 0 preamp_bias
+Xcore in_p in_n pre_p pre_n pair_tail vcal_p vcal_n clk_int clk_b regen_p regen_n vdd 0 core
+Xlatch_out clk regen_p regen_n clk_int clk_b dec ready vdd 0 latch_out
+Cw_pre_p pre_p 0 3f
+Cw_pre_n pre_n 0 3f
+Cw_pair_tail pair_tail 0 2f
+Cw_regen_p regen_p 0 1f
+Cw_regen_n regen_n 0 1f
+Cw_clk_int clk_int 0 1f
+Cw_clk_b clk_b 0 1f
 
 * loads: pulse generator and sequencer inputs with their wires
 Cdec dec 0 20f

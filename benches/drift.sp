@@ -22,6 +22,7 @@ Vpreset preset_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_
 Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
 Vpump pump_en_s 0 pwl(0 0 {t_preset_end} 0 {t_preset_end + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
 Vchop chop_s 0 0
+Vfine fine_s 0 0
 
 * the same staircase before and after the hold, 10 uV a step, wide enough for the residual
 * offset after calibration

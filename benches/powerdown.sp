@@ -9,6 +9,7 @@ Vpreset preset_s 0 0
 Vcal cal_s 0 0
 Vpump pump_en_s 0 0
 Vchop chop_s 0 0
+Vfine fine_s 0 0
 Vwindow window 0 0
 Bload tap_b 0 I = 0
 

@@ -1,5 +1,6 @@
 * preamp_op: operating point, gain and bandwidth with both inputs at the rail
-.include cells/preamp.sp
+.include cells/preamp_bias.sp
+.include cells/core.sp
 .param vdd=1.8
 
 * supply, preamp current through vpre
@@ -22,11 +23,16 @@ vibias ibias_out ibias 0
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
-Xdut in_p in_n pre_p pre_n ibias en vdd_preamp 0 preamp
+* The latch stage of the core loads the preamp, held in its reset phase.
+vclk_int clk_int 0 0
+vclk_b clk_b 0 {vdd}
+vcal vcal 0 {0.6 * vdd}
+Xbias ibias en pre_p pre_n pair_tail vdd_preamp 0 preamp_bias
+Xcore in_p in_n pre_p pre_n pair_tail vcal vcal clk_int clk_b regen_p regen_n vdd_preamp 0 core
 
-* latch input, estimated
-cloadp pre_p 0 20f
-cloadn pre_n 0 20f
+* wires from the loads to the core, as in the analog top
+cwirep pre_p 0 3f
+cwiren pre_n 0 3f
 
 .control
 let failed = 0
@@ -38,14 +44,14 @@ op
 let drop = vdd_preamp - (pre_p + pre_n) / 2
 let idd = i(vpre) + i(vibias)
 let margin = vector(8)
-let margin[0] = abs(@m.xdut.xip1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[1] = abs(@m.xdut.xip2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[2] = abs(@m.xdut.xip3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[3] = abs(@m.xdut.xip4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[4] = abs(@m.xdut.xin1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[5] = abs(@m.xdut.xin2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[6] = abs(@m.xdut.xin3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[7] = abs(@m.xdut.xin4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[0] = abs(@m.xcore.xip1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xip1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[1] = abs(@m.xcore.xip2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xip2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[2] = abs(@m.xcore.xip3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xip3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[3] = abs(@m.xcore.xip4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xip4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[4] = abs(@m.xcore.xin1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[5] = abs(@m.xcore.xin2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[6] = abs(@m.xcore.xin3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[7] = abs(@m.xcore.xin4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_least = vecmin(margin)
 let drop_mv = drop * 1000
 let margin_mv = margin_least * 1000
@@ -53,7 +59,7 @@ let idd_ua = idd * 1e6
 
 * A failed operating point must print nothing, so check that the pair draws
 * current and the outputs sit inside the rails.
-let ipair = abs(@m.xdut.xip1.msky130_fd_pr__nfet_01v8_lvt[id])
+let ipair = abs(@m.xcore.xip1.msky130_fd_pr__nfet_01v8_lvt[id])
 if ipair < 1e-6
   let failed = 1
 end

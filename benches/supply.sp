@@ -14,6 +14,7 @@ Vpreset preset_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_
 Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
 Vpump pump_en_s 0 pwl(0 0 {t_pump} 0 {t_pump + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
 Vchop chop_s 0 0
+Vfine fine_s 0 0
 Vwindow window 0 0
 Bload tap_b 0 I = 0
 

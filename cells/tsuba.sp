@@ -1,12 +1,16 @@
 * tsuba analog top
 .include tap_network.sp
+.include preamp_bias.sp
 .include core.sp
+.include latch_out.sp
 .include cal_pump.sp
 .include pulse_gen.sp
 
-.subckt tsuba tap_a tap_b ibias clk en cal chop pump_en preset dec vdd vss
+.subckt tsuba tap_a tap_b ibias clk en cal chop pump_en fine preset dec ready vdd vss
 Xtap tap_a tap_b out_p out_n cal chop vdd vss tap_network
-Xcore out_p out_n vcal_p vcal_n clk ibias en dec ready vdd vss core
+Xbias ibias en pre_p pre_n pair_tail vdd vss preamp_bias
+Xcore out_p out_n pre_p pre_n pair_tail vcal_p vcal_n clk_int clk_b regen_p regen_n vdd vss core
+Xlatch_out clk regen_p regen_n clk_int clk_b dec ready vdd vss latch_out
 Xpump vcal_p vcal_n chg_hi_p chg_lo_p chg_hi_n chg_lo_n share preset en vdd vss cal_pump
 Xpulse clk dec ready pump_en en chg_hi_p chg_lo_p chg_hi_n chg_lo_n share vdd vss pulse_gen
 
@@ -14,6 +18,16 @@ Xpulse clk dec ready pump_en en chg_hi_p chg_lo_p chg_hi_n chg_lo_n share vdd vs
 * taps to the core run about 40 um
 Cw_out_p out_p vss 4f
 Cw_out_n out_n vss 4f
+* preamp outputs from the loads to the core, about 30 um
+Cw_pre_p pre_p vss 3f
+Cw_pre_n pre_n vss 3f
+* preamp tail from the mirror to the core, about 20 um
+Cw_pair_tail pair_tail vss 2f
+* regenerating nodes to the winner flags and the clock to the core, about 10 um
+Cw_regen_p regen_p vss 1f
+Cw_regen_n regen_n vss 1f
+Cw_clk_int clk_int vss 1f
+Cw_clk_b clk_b vss 1f
 * storage to the calibration nfets, about 30 um
 Cw_vcal_p vcal_p vss 3f
 Cw_vcal_n vcal_n vss 3f

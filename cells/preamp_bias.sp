@@ -1,5 +1,5 @@
-* tsuba-drop preamp
-.subckt preamp in_p in_n pre_p pre_n ibias en vdd vss
+* tsuba preamp bias: tail mirror, load replica, triode loads and power-down
+.subckt preamp_bias ibias en pre_p pre_n pair_tail vdd vss
 
 * enable
 XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static load only
@@ -9,7 +9,7 @@ XENN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 * The load drop follows the ratio of tail to replica current, so all three
 * share L=4 at 0.2 V overdrive to hold that ratio to about 1% under mismatch.
 XBD ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode
-XBT tail ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=44 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ 5.5x, 55 uA tail
+XBT pair_tail ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=44 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ 5.5x, 55 uA tail
 XBR vb ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 0.69x, a quarter of one side
 XBO ibias enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: sinks ibias at about 25 mV
 
@@ -34,16 +34,4 @@ XLN2 pre_n vb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.2
 XLN3 pre_n vb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XLN4 pre_n vb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* input pair
-* 60 um2 a side gives about 1 mV offset sigma. L=1.25 rather than 1 keeps
-* drain capacitance down for the 200 MHz pole at the cost of 6% gain.
-XIP1 pre_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XIP2 pre_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XIP3 pre_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XIP4 pre_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XIN1 pre_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XIN2 pre_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XIN3 pre_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XIN4 pre_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-
-.ends preamp
+.ends preamp_bias

@@ -1,52 +1,11 @@
-* tsuba latch: stochastic sensor with series calibration nfets, hold latch and ready flag
-
-.subckt latch pre_p pre_n vcal_p vcal_n clk dec ready vdd vss
+* tsuba latch output: clock buffer, winner flags, hold latch, dec and ready buffers
+.subckt latch_out clk regen_p regen_n clk_int clk_b dec ready vdd vss
 
 * clock buffer
 XMck1n clk_b clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on the clock spine
 XMck1p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMck2n clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the tail and four reset gates, about 15 fF
 XMck2p clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* tail switch
-XMtail tail clk_int vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ keeps the tail near vss so vcal sets the calibration overdrive
-
-* calibration pair, two fingers a side
-XMcal_p1 stack_p vcal_p tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12x the input W/L gives kcal of 0.6 (tt) to 1.1 (ss cold) at the latch input
-XMcal_p2 stack_p vcal_p tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcal_n1 stack_n vcal_n tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcal_n2 stack_n vcal_n tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* The stack nodes charge in subthreshold during reset and keep the last decision's imbalance
-* for several ns, which showed as 1.5 mV of hysteresis, so we short them until the edge.
-XMeq stack_p clk_b stack_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, opens before the tail turns on
-
-* input pair, two fingers a side
-XMin_p1 integ_p pre_p stack_p vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 um2 a side for 3 mV offset, under 20 fF input
-XMin_p2 integ_p pre_p stack_p vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMin_n1 integ_n pre_n stack_n vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMin_n2 integ_n pre_n stack_n vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* integration capacitors
-XMcint_p vss integ_p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 fF, lowers the sampled kT/C noise
-XMcint_n vss integ_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Cross-coupled pair. Low-Vt devices keep both halves conducting at the balance point at
-* 1.62 V and -40 C, where regular pfets are off and regeneration slows to about 160 ps.
-XMxn_p1 regen_p regen_n integ_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ short for speed, its offset is divided by the integration gain
-XMxn_p2 regen_p regen_n integ_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XMxn_n1 regen_n regen_p integ_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XMxn_n2 regen_n regen_p integ_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XMxp_p1 regen_p regen_n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum L of the low-Vt pfet
-XMxp_p2 regen_p regen_n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMxp_n1 regen_n regen_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMxp_n2 regen_n regen_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* reset to vdd
-XMrst_rp regen_p clk_int vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ restores a full swing in well under 1 ns
-XMrst_rn regen_n clk_int vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XMrst_ip integ_p clk_int vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small, its drain loads the integration node
-XMrst_in integ_n clk_int vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Winner flags. Both regenerating nodes dip together before they split, so these inverters
 * switch low (strong nfet, weak pfet) and stay quiet during the common dip.
@@ -89,4 +48,4 @@ XMr1p ready_b split vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.2
 XMr2n ready ready_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the pulse generator and its wire
 XMr2p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=4.26 ps=4.26
 
-.ends latch
+.ends latch_out
