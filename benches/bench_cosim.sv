@@ -4,35 +4,39 @@
 module bench_cosim #(
     parameter int PRESET_CYCLES = 128,
     parameter int FIRST_CAL    = 256,
+    parameter int FINE_LAST    = 64,
     parameter int COUNTED      = 64,
     parameter int MEAS_COUNTED = 128,
     parameter int RESET_CYCLES = 40,
     parameter int TIMEOUT      = 4000,
     parameter bit PERCENT      = 0
 ) (
-    input  logic [1:0] digital_in,
-    output logic [6:0] digital_out
+    input  logic [2:0] digital_in,
+    output logic [7:0] digital_out
 );
 
     logic clk;
     logic dec;
+    logic ready;
     logic rst_n;
     logic start;
     logic scan_en;
     logic negative;
     logic finished;
-    logic [6:0] sequencer_out;
+    logic [7:0] sequencer_out;
 
-    assign clk = digital_in[0];
-    assign dec = digital_in[1];
+    assign clk   = digital_in[0];
+    assign dec   = digital_in[1];
+    assign ready = digital_in[2];
 
     tsuba_cosim #(
         .PRESET_CYCLES(PRESET_CYCLES),
         .FIRST_CAL(FIRST_CAL),
+        .FINE_LAST(FINE_LAST),
         .COUNTED(COUNTED),
         .MEAS_COUNTED(MEAS_COUNTED)
     ) sensor_logic (
-        .digital_in ({1'b0, scan_en, dec, start, rst_n, clk}),
+        .digital_in ({1'b0, scan_en, ready, dec, start, rst_n, clk}),
         .digital_out(sequencer_out)
     );
 
@@ -42,11 +46,11 @@ module bench_cosim #(
         .TIMEOUT(TIMEOUT),
         .PERCENT(PERCENT)
     ) tester (
-        .digital_in ({sequencer_out[6], sequencer_out[5], clk}),
+        .digital_in ({sequencer_out[7], sequencer_out[6], clk}),
         .digital_out({finished, negative, scan_en, start, rst_n})
     );
 
-    // en, cal, chop, pump_en, preset, load reversed, tester finished
-    assign digital_out = {finished, negative, sequencer_out[4:0]};
+    // en, cal, chop, pump_en, fine, preset, load reversed, tester finished
+    assign digital_out = {finished, negative, sequencer_out[5:0]};
 
 endmodule

@@ -20,14 +20,14 @@ Vnoise tap_a rail_a dc 0 ac 1 trrandom(2 10n 5n {sigma_noise} 0)
 Xbias ibias rail_a rail_a 0 bench_bias
 Vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 Xclock clock_source clk rail_a 0 bench_clock
-Xdut tap_a rail_b ibias clk en cal chop pump_en preset dec rail_a 0 tsuba
+Xdut tap_a rail_b ibias clk en cal chop pump_en fine preset dec ready rail_a 0 tsuba
 
 * sequencer and scan tester
 .model to_digital adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-Ain [clk dec] [clk_d dec_d] to_digital
-Alogic [dec_d clk_d] [finished_d negative_d preset_d pump_en_d chop_d cal_d en_d] bench_logic
-Aout [en_d cal_d chop_d pump_en_d preset_d negative_d finished_d] [en_s cal_s chop_s pump_en_s preset_s negative finished] to_analog
+Ain [clk dec ready] [clk_d dec_d ready_d] to_digital
+Alogic [ready_d dec_d clk_d] [finished_d negative_d preset_d fine_d pump_en_d chop_d cal_d en_d] bench_logic
+Aout [en_d cal_d chop_d pump_en_d fine_d preset_d negative_d finished_d] [en_s cal_s chop_s pump_en_s fine_s preset_s negative finished] to_analog
 
 * Controls reach the sensor through 1 kOhm, the output of a small standard cell. The noise pass
 * holds en and preset high with series sources that are 0 V in the transient.
@@ -36,6 +36,7 @@ Ren en_f en 1k
 Rcal cal_s cal 1k
 Rchop chop_s chop 1k
 Rpump pump_en_s pump_en 1k
+Rfine fine_s fine 1k
 Vpreset_force preset_f preset_s {noise_pass * vdd}
 Rpreset preset_f preset 1k
 
@@ -55,7 +56,7 @@ let rseg = v(rail_a, rail_b) / 500u
 set rseg_value = "$&rseg"
 
 * Preamp and tap network: output noise at the latch input over the low-frequency gain.
-noise v(xdut.xcore.pre_p, xdut.xcore.pre_n) vnoise dec 20 100k 10G
+noise v(xdut.pre_p, xdut.pre_n) vnoise dec 20 100k 10G
 setplot noise1
 let gain = onoise_spectrum[0] / inoise_spectrum[0]
 set gain_tap = "$&gain"
@@ -73,7 +74,7 @@ set noise_preamp_uv = "$&noise"
 * nodes before regeneration reverses it, over the input split at the edge. For that the segment
 * carries 6 mV from 5 ns, about 50 mV at the latch, so the latch's own offset (about 9 mV sigma)
 * cannot turn the integration round.
-noise v(xdut.xcore.xlatch.integ_p) vnoise dec 20 100k 1T
+noise v(xdut.xcore.integ_p) vnoise dec 20 100k 1T
 setplot noise4
 let reset_v2 = onoise_total^2
 set reset_v2 = "$&reset_v2"
@@ -84,8 +85,8 @@ let t_edge = -1
 let split_integ = -1
 meas tran t_edge when v(clk)=$&threshold_clk rise=2
 let t_window = t_edge + 1n
-let pre_diff = v(xdut.xcore.pre_p) - v(xdut.xcore.pre_n)
-let integ_diff = v(xdut.xcore.xlatch.integ_n) - v(xdut.xcore.xlatch.integ_p)
+let pre_diff = v(xdut.pre_p) - v(xdut.pre_n)
+let integ_diff = v(xdut.xcore.integ_n) - v(xdut.xcore.integ_p)
 meas tran split_pre find pre_diff at=$&t_edge
 let integ_along = integ_diff * split_pre / abs(split_pre)
 meas tran split_integ max integ_along from=$&t_edge to=$&t_window

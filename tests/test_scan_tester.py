@@ -57,7 +57,20 @@ def test_unfinished_conversion_prints_no_figure(tmp_path):
     assert "no result within 10 cycles" in output
 
 
+def test_unresolved_decisions_are_neither_counted_nor_pumped(tmp_path):
+    # every fourth decision is unresolved and wrong, the rest follow the input
+    figures, _ = run(tmp_path, 6)
+    assert figures["agree"] == ["64", "64"]
+    assert figures["flag_pos"] == ["1"] and figures["flag_neg"] == ["1"]
+
+
 def test_every_start_presets_and_done_waits(tmp_path):
     figures, _ = run(tmp_path, 5)
     assert figures["presets"] == ["2"]
     assert figures["done_while_busy"] == ["0"]
+
+
+def test_first_calibration_pumps_coarse_until_the_fine_part(tmp_path):
+    # FIRST_CAL 256 less FINE_LAST 64, at each of the two starts
+    figures, _ = run(tmp_path, 5)
+    assert figures["coarse_pumped"] == ["384"]

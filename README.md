@@ -103,21 +103,55 @@ did not resolve (ready low).
 
 ## Sequencer (rtl/sequencer.sv)
 
-The sequencer runs on the falling edge. Each start presets the storage for PRESET_CYCLES,
-calibrates FIRST_CAL decisions, and then alternates measurement periods of MEAS_COUNTED counted
-decisions, chopped A B B A in quarters with BLANK decisions after every change of cal or chop,
-with calibration periods that last at least CAL_CYCLES and until the pump direction reverses (at
-most FIRST_CAL). A decision counts as one when dec XOR chop is 1, that is when tap_a was above
-tap_b.
+The sequencer runs on the falling edge, and every output comes from a flop, so each control change
+lands while the latch resets. Each start presets the storage for PRESET_CYCLES and calibrates for
+FIRST_CAL pumped decisions, the first FIRST_CAL - FINE_LAST of them on the coarse pump and the last
+FINE_LAST on the fine one. After that, measurement periods of MEAS_COUNTED counted decisions, chopped
+A B B A in quarters with BLANK decisions after every change of cal or chop, alternate with
+calibration periods on the fine pump. A later calibration period runs at least CAL_CYCLES pumped
+decisions and ends at the first decision whose direction differs from the decision just before it,
+or at FIRST_CAL. A decision counts as one when dec XOR chop is 1, that is when tap_a was above tap_b.
+
+Only the latest pair of decisions matters for the end of a period. With CAL_CYCLES at 32, the
+decisions 1 0 1 1 1 ... do not end a period at 32, because the reversal came too early and none
+follows. Such a period runs to FIRST_CAL. The range flag is set when the fine part of the first
+calibration never reverses, or when a later period reaches FIRST_CAL pumped decisions, even if its
+last decision reverses. In the first calibration we compare fine decisions only with each other, so
+a change of direction at the first fine decision does not count as a reversal.
+
+A decision that did not resolve (ready low) is neither counted nor pumped. It does not advance the
+pumped count or enter the reversal test, and the next decision takes its place, so a quarter whose
+last decision did not resolve takes one more. Blank decisions are never replaced. The fine output
+stays high after the first calibration until the next start, and it does nothing outside
+calibration.
 
 | parameter | default | meaning |
 |---|---|---|
 | PRESET_CYCLES | 128 | preset at each start |
-| FIRST_CAL | 256 | first calibration after preset |
-| CAL_CYCLES | 32 | least calibration per period |
+| FIRST_CAL | 256 | pumped decisions of the first calibration after preset, and the most in any later period |
+| FINE_LAST | 64 | last decisions of the first calibration on the fine pump (1 to FIRST_CAL) |
+| CAL_CYCLES | 32 | least pumped decisions per later calibration period |
 | MEAS_COUNTED | 128 | counted decisions per period |
 | BLANK | 4 | decisions neither counted nor pumped after a change of cal or chop |
 | COUNTED | 65536 | counted decisions per conversion |
+
+| port | direction | description |
+|---|---|---|
+| clk | in | sensor clock, 100 MHz; every flop acts on its falling edge |
+| rst_n | in | asynchronous reset, active low |
+| start | in | starts a conversion when seen high at a falling edge while idle |
+| dec | in | decision of the latch, sampled at the falling edge |
+| ready | in | 1 when the latch resolved this decision, valid with dec |
+| scan_en | in | shifts the scan register one bit at each falling edge while high |
+| scan_in | in | scan chain input, shifted into bit 18 |
+| en | out | 1 from start until the conversion ends |
+| cal | out | 1 in preset and calibration |
+| chop | out | 1 crosses the taps during the B quarters |
+| pump_en | out | 1 when the next decision pumps the calibration |
+| fine | out | 1 selects the fine pump |
+| preset | out | 1 drives both storage nodes to vmid |
+| busy | out | 1 from start until the result is final |
+| scan_out | out | bit 0 of the scan register |
 
 The scan register holds 19 bits, shifted out LSB first on the falling edge while scan_en is
 high:
@@ -125,11 +159,12 @@ high:
 | bits | field |
 |---|---|
 | 16:0 | count of ones |
-| 17 | range flag: some calibration period never reversed |
+| 17 | range flag |
 | 18 | done: cleared at start, set with the final count and flag |
 
-A conversion takes 90,460 cycles (0.90 ms at 100 MHz) when every calibration reverses after
-CAL_CYCLES, and at most 204,924 cycles (2.05 ms) when none reverses.
+A conversion takes 90,460 cycles (0.90 ms at 100 MHz) when every later calibration reverses at
+CAL_CYCLES, and at most 204,924 cycles (2.05 ms) when each runs to FIRST_CAL. Every unresolved
+counted or pumped decision adds one cycle, so a latch that never resolves keeps busy high.
 
 ## Layout of the repository
 
