@@ -5,11 +5,19 @@ The deck writes trip.dat (wrdata with wr_singlescale and wr_vecnames) holding th
 input v(tap_a,tap_b) and a window marker that is high while a slow input staircase runs with the
 pumps idle. In each window every decision is the input at a rising clock edge against dec half a
 cycle later. The staircase must start below the trip point and end above it (its first and last
-two decisions 0 and 1). The trip point is the first input plus the zeros counted in steps, less
-half a step: the midpoint of the last 0 and the first 1 for a clean transition, and the point of
-equal odds for a transition blurred over a few steps. Figures are named on the command line:
+two decisions 0 and 1), and in a noiseless run it must switch exactly once: a window that switches
+more than once fails, with the width between its first 1 and its last 0, because such a window
+shows the solver's error rather than the circuit. The trip point is the midpoint of the last 0 and
+the first 1. Where the record also holds the storage difference v(xdut.vcal_p,xdut.vcal_n), its
+mean over each window's decisions gives the calibration gain between two windows and the drift of
+the storage between two others. Figures are named on the command line:
 
-    trip.py offset_raw_uv=abs:0 offset_cal_uv=abs:1 drift_uv=absdiff:0:1
+    trip.py offset_raw_uv=abs:0 offset_cal_uv=abs:1
+    trip.py kcal=kcal:0:1 storage_change_uv=storage_uv:1:2 drift_uv=drift:0:1:2
+
+abs:K and signed:K give window K's trip point in uV, absdiff:K:L the distance between two trip
+points, kcal:K:L the trip-point move over the storage move from window K to L, storage_uv:K:L the
+storage move from K to L in uV, and drift:J:K:L the magnitude of kcal:J:K times storage_uv:K:L.
 """
 
 import math
@@ -90,7 +98,15 @@ def windows(times, marker, threshold):
     return spans
 
 
+STORAGE = "v(xdut.vcal_p,xdut.vcal_n)"
+
+
 def trip_points(path, vdd):
+    return [trip for trip, _ in read_windows(path, vdd)]
+
+
+def read_windows(path, vdd):
+    """Each window's trip point, and its mean storage difference where the record has one."""
     header, rows = read_columns(path)
     columns = list(zip(*rows))
     times = columns[0]
@@ -98,6 +114,10 @@ def trip_points(path, vdd):
     dec = columns[find_column(header, "v(dec)")]
     vin = columns[find_column(header, "v(tap_a,tap_b)")]
     marker = columns[find_column(header, "v(window)")]
+    try:
+        storage = columns[find_column(header, STORAGE)]
+    except TripError:
+        storage = None
 
     threshold = 0.5 * vdd
     edges = rising_edges(times, clock, threshold)
@@ -108,8 +128,11 @@ def trip_points(path, vdd):
     trips = []
     for start, stop in windows(times, marker, threshold):
         decisions = []
+        levels = []
         for edge in edges:
             if start <= edge and edge + 0.5 * period <= stop:
+                if storage is not None:
+                    levels.append(value_at(times, storage, edge))
                 level = value_at(times, dec, edge + 0.5 * period)
                 if threshold * 0.2 < level < threshold * 1.8:
                     raise TripError(f"dec at {level:.3f} V half a cycle after the edge at {edge:.4g} s")
@@ -124,16 +147,23 @@ def trip_points(path, vdd):
             raise TripError(f"window {start:.4g} s starts above the trip point")
         if not (outcomes[-1] and outcomes[-2]):
             raise TripError(f"window {start:.4g} s never reaches the trip point")
-        step = (decisions[-1][0] - decisions[0][0]) / (len(decisions) - 1)
-        zeros = outcomes.count(False)
-        trips.append(decisions[0][0] + step * (zeros - 0.5))
+        switches = sum(1 for before, after in zip(outcomes, outcomes[1:]) if before != after)
+        first_one = outcomes.index(True)
+        last_zero = len(outcomes) - 1 - outcomes[::-1].index(False)
+        if switches != 1:
+            width = decisions[last_zero][0] - decisions[first_one][0]
+            raise TripError(f"window {start:.4g} s switches {switches} times, {width * 1e6:.1f} uV "
+                            f"between its first 1 and its last 0")
+        trip = 0.5 * (decisions[last_zero][0] + decisions[first_one][0])
+        trips.append((trip, sum(levels) / len(levels) if storage is not None else None))
     return trips
 
 
-def figure(rule, trips):
+def figure(rule, trips, storage=None):
     parts = rule.split(":")
     try:
         picks = [trips[int(part)] for part in parts[1:]]
+        levels = [storage[int(part)] for part in parts[1:]] if storage is not None else None
     except (IndexError, ValueError):
         raise TripError(f"rule {rule} names a window that is not there ({len(trips)} found)")
     if parts[0] == "abs" and len(picks) == 1:
@@ -142,7 +172,21 @@ def figure(rule, trips):
         return picks[0] * 1e6
     if parts[0] == "absdiff" and len(picks) == 2:
         return abs(picks[1] - picks[0]) * 1e6
-    raise TripError(f"rule {rule} is not abs:K, signed:K or absdiff:K:L")
+    if parts[0] in ("kcal", "storage_uv", "drift"):
+        if levels is None or None in levels:
+            raise TripError(f"rule {rule} needs the storage difference {STORAGE} in the record")
+        if parts[0] == "storage_uv" and len(picks) == 2:
+            return (levels[1] - levels[0]) * 1e6
+        if parts[0] in ("kcal", "drift") and len(picks) == 2 + (parts[0] == "drift"):
+            moved = levels[1] - levels[0]
+            if abs(moved) < 1e-6:
+                raise TripError(f"rule {rule}: the storage moved only {moved * 1e6:.3f} uV")
+            gain = (picks[1] - picks[0]) / moved
+            if parts[0] == "kcal":
+                return gain
+            return abs(gain * (levels[2] - levels[1])) * 1e6
+    raise TripError(f"rule {rule} is not abs:K, signed:K, absdiff:K:L, kcal:K:L, storage_uv:K:L "
+                    f"or drift:J:K:L")
 
 
 def main(arguments):
@@ -150,13 +194,17 @@ def main(arguments):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if not arguments:
         raise TripError("no figures named")
-    trips = trip_points(os.path.join(folder, "trip.dat"), vdd)
+    found = read_windows(os.path.join(folder, "trip.dat"), vdd)
+    trips = [trip for trip, _ in found]
+    storage = [level for _, level in found]
+    figures = []
     for argument in arguments:
         name, _, rule = argument.partition("=")
-        value = figure(rule, trips)
+        value = figure(rule, trips, storage)
         if not math.isfinite(value):
             raise TripError(f"{name} is not finite")
-        print(f"{name} = {value:.1f}")
+        figures.append(f"{name} = {value:.5g}" if rule.startswith("kcal") else f"{name} = {value:.2f}")
+    print("\n".join(figures))
 
 
 if __name__ == "__main__":

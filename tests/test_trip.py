@@ -15,20 +15,21 @@ PERIOD = 10e-9
 STEP = 1e-9
 
 
-def record(path, trip_volts, start=-1e-3, step=50e-6, cycles=40, windows=1, blur=0.0):
+def record(path, trip_volts, start=-1e-3, step=50e-6, cycles=40, windows=1, blur=0.0, storage=None):
     """Staircase windows with a sensor that trips at trip_volts[k].
 
     As in the benches, the input for decision c changes at the falling edge before it, and dec
     settles 2 ns after the rising edge. Reading the input at the falling edge instead of the rising
     one would pair each decision with the next step and move every trip point by one step. blur
-    moves the trip point up and down by that much on alternate cycles.
+    moves the trip point up and down by that much on alternate cycles. storage[k] is the storage
+    difference inside window k; outside the windows it reads 9.9 V, which no mean may pick up.
     """
     def staircase(cycle):
         window, position = divmod(cycle, cycles + 4)
         inside = 0 <= cycle and window < windows and 2 <= position < cycles + 2
         return inside, window, (start + step * (position - 2) if inside else 0.0)
 
-    lines = ["time v(clk) v(dec) v(tap_a,tap_b) v(window)"]
+    lines = ["time v(clk) v(dec) v(tap_a,tap_b) v(window)" + (" v(xdut.vcal_p,xdut.vcal_n)" if storage else "")]
     total = windows * (cycles + 4) + 2
     for index in range(int(total * PERIOD / STEP)):
         time = index * STEP
@@ -40,7 +41,8 @@ def record(path, trip_volts, start=-1e-3, step=50e-6, cycles=40, windows=1, blur
         dec = VDD if decided and decided_vin > level else 0.0
         clock = VDD if phase < 0.5 * PERIOD else 0.0
         marker = VDD if inside else 0.0
-        lines.append(f"{time:.6e} {clock:.3f} {dec:.3f} {vin:.6e} {marker:.3f}")
+        level_column = f" {storage[window] if inside else 9.9:.9e}" if storage else ""
+        lines.append(f"{time:.6e} {clock:.3f} {dec:.3f} {vin:.6e} {marker:.3f}{level_column}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -70,12 +72,54 @@ def test_difference_in_both_orders(tmp_path):
     assert trip.figure("absdiff:0:1", trips) == pytest.approx(200, abs=1e-3)
 
 
-def test_blurred_transition_gives_equal_odds(tmp_path):
-    # three steps of alternating decisions around 310 uV
+def record_decisions(path, inputs, outcomes):
+    """One staircase window with the given input and decision for each cycle, in that order."""
+    lines = ["time v(clk) v(dec) v(tap_a,tap_b) v(window)"]
+    cycles = len(inputs)
+    for index in range(int((cycles + 2) * PERIOD / STEP)):
+        time = index * STEP
+        phase = time % PERIOD
+        position = int((time + 0.5 * PERIOD) // PERIOD) - 1
+        decided = int((time - 2e-9) // PERIOD) - 1
+        vin = inputs[position] if 0 <= position < cycles else 0.0
+        dec = VDD if 0 <= decided < cycles and outcomes[decided] else 0.0
+        clock = VDD if phase < 0.5 * PERIOD else 0.0
+        marker = VDD if 0 <= position < cycles else 0.0
+        lines.append(f"{time:.6e} {clock:.3f} {dec:.3f} {vin:.6e} {marker:.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+STAIRCASE = [-100e-6 + 20e-6 * k for k in range(11)]
+
+
+def test_clean_window_reads_midpoint(tmp_path):
+    data = tmp_path / "trip.dat"
+    record_decisions(data, STAIRCASE, [0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1])
+    assert trip.trip_points(str(data), VDD) == [pytest.approx(30e-6, abs=1e-9)]
+
+
+def test_window_switching_more_than_once_fails(tmp_path):
+    # first 1 at -20 uV, last 0 at +40 uV
+    data = tmp_path / "trip.dat"
+    record_decisions(data, STAIRCASE, [0, 0, 0, 0, 1, 0, 1, 0, 1, 1, 1])
+    with pytest.raises(trip.TripError, match=r"switches 5 times, 60\.0 uV between"):
+        trip.trip_points(str(data), VDD)
+
+
+def test_single_flipped_decision_fails(tmp_path):
+    # one 0 among the ones: first 1 at +20 uV, last 0 at +60 uV
+    data = tmp_path / "trip.dat"
+    record_decisions(data, STAIRCASE, [0, 0, 0, 0, 0, 0, 1, 1, 0, 1, 1])
+    with pytest.raises(trip.TripError, match=r"switches 3 times, 40\.0 uV between"):
+        trip.trip_points(str(data), VDD)
+
+
+def test_blurred_record_fails(tmp_path):
+    # alternate cycles see the trip point 75 uV apart, as a loose solver did
     data = tmp_path / "trip.dat"
     record(data, [310e-6], blur=75e-6)
-    trips = trip.trip_points(str(data), VDD)
-    assert abs(trips[0] - 310e-6) <= 25e-6
+    with pytest.raises(trip.TripError, match="switches"):
+        trip.trip_points(str(data), VDD)
 
 
 def test_window_starting_above_trip_fails(tmp_path):
@@ -122,4 +166,45 @@ def test_command_line_prints_figures(tmp_path):
                              "drift_uv=absdiff:0:1"],
                             env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"},
                             capture_output=True, text=True, check=True)
-    assert result.stdout.split("\n")[:2] == ["offset_raw_uv = 125.0", "drift_uv = 200.0"]
+    assert result.stdout.split("\n")[:2] == ["offset_raw_uv = 125.00", "drift_uv = 200.00"]
+
+
+# trip points 125 and 325 uV; the storage moves by -2.6 mV between them, so kcal = -0.0769231
+@pytest.mark.parametrize("hold, drift", [(-130e-6, 10.0), (260e-6, 20.0)])
+def test_calibration_gain_and_drift(tmp_path, hold, drift):
+    data = tmp_path / "trip.dat"
+    record(data, [110e-6, 310e-6, 310e-6], windows=3, storage=[0.010, 0.0074, 0.0074 + hold])
+    found = trip.read_windows(str(data), VDD)
+    trips = [value for value, _ in found]
+    levels = [level for _, level in found]
+    assert trip.figure("kcal:0:1", trips, levels) == pytest.approx(-0.0769231, rel=1e-5)
+    assert trip.figure("kcal:1:0", trips, levels) == pytest.approx(-0.0769231, rel=1e-5)
+    assert trip.figure("storage_uv:1:2", trips, levels) == pytest.approx(hold * 1e6, abs=1e-3)
+    assert trip.figure("storage_uv:2:1", trips, levels) == pytest.approx(-hold * 1e6, abs=1e-3)
+    assert trip.figure("drift:0:1:2", trips, levels) == pytest.approx(drift, rel=1e-4)
+
+
+def test_storage_rules_need_the_storage_column(tmp_path):
+    data = tmp_path / "trip.dat"
+    record(data, [110e-6, 310e-6], windows=2)
+    found = trip.read_windows(str(data), VDD)
+    with pytest.raises(trip.TripError, match="needs the storage"):
+        trip.figure("kcal:0:1", [value for value, _ in found], [level for _, level in found])
+
+
+def test_gain_without_a_storage_move_fails(tmp_path):
+    data = tmp_path / "trip.dat"
+    record(data, [110e-6, 310e-6], windows=2, storage=[0.010, 0.010])
+    found = trip.read_windows(str(data), VDD)
+    with pytest.raises(trip.TripError, match="moved only"):
+        trip.figure("kcal:0:1", [value for value, _ in found], [level for _, level in found])
+
+
+def test_command_line_prints_gain_and_drift(tmp_path):
+    record(tmp_path / "trip.dat", [110e-6, 310e-6, 310e-6], windows=3, storage=[0.010, 0.0074, 0.00727])
+    result = subprocess.run([sys.executable, str(ROOT / "benches/trip.py"), "kcal=kcal:0:1",
+                             "storage_change_uv=storage_uv:1:2", "drift_uv=drift:0:1:2"],
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"},
+                            capture_output=True, text=True, check=True)
+    assert result.stdout.split("\n")[:3] == ["kcal = -0.076923", "storage_change_uv = -130.00",
+                                            "drift_uv = 10.00"]
