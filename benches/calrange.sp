@@ -1,44 +1,26 @@
-* calibration range: storage imbalance set by .ic, trip point, 256 calibration cycles, trip point
-* The supply starts at vdd, so the operating point holds the imbalance that .ic sets.
-.param powered=1
-.include benches/control_frame.sp
+* calibration range: an offset built into the preamp loads, then the offset schedule from preset
+.param powered=0
+.param step0=16m
+.include benches/offset_frame.sp
 
-* The preamp takes about 90 ns to wake, so the first staircase starts 20 cycles after en.
-.param t_on=195n
-.param t_raw=395n
-.param t_cal=1035n
-.param t_pump=1075n
-.param t_cal_end=3635n
-.param t_fine=3675n
-.param steps=64
-.param raw_span=64m
-.param fine_span=4m
-.param rseg_ohm=2
-* storage difference: about 15 mV at the input at vmid (kcal 0.078 at tt); 0.17 V gave 13.7 mV,
-* so the cal_range_start row holds the start at 15 mV or more
-.param imbalance=0.19
-
-.ic v(xdut.vcal_p)={0.6 * vdd + 0.5 * imbalance} v(xdut.vcal_n)={0.6 * vdd - 0.5 * imbalance}
-
-Vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-Vbias_on bias_on 0 {vdd}
-Ven en_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
-Vpreset preset_s 0 0
-Vcal cal_s 0 pwl(0 0 {t_cal} 0 {t_cal + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
-Vpump pump_en_s 0 pwl(0 0 {t_pump} 0 {t_pump + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
-Vchop chop_s 0 0
-Vfine fine_s 0 0
-
-Bload tap_b 0 I = (time >= t_raw && time < t_raw + steps * 10n ? -0.5 * raw_span + raw_span / steps * floor((time - t_raw) / 10n) :
-+ (time >= t_fine && time < t_fine + steps * 10n ? -0.5 * fine_span + fine_span / steps * floor((time - t_fine) / 10n) : 0)) / rseg_ohm
-Vwindow window 0 pwl(0 0 {t_raw} 0 {t_raw + 100p} {vdd} {t_raw + steps * 10n} {vdd} {t_raw + steps * 10n + 100p} 0
-+ {t_fine} 0 {t_fine + 100p} {vdd} {t_fine + steps * 10n} {vdd} {t_fine + steps * 10n + 100p} 0)
+.options trtol=1
 
 .control
+* Opposite threshold shifts on the two sides' triode loads put an offset of over 20 mV into the
+* preamp. Every load finger moves, because one finger alone cannot unbalance the side that far.
+alter @m.xdut.xbias.xlp1.msky130_fd_pr__pfet_01v8_lvt[delvto]=0.13
+alter @m.xdut.xbias.xlp2.msky130_fd_pr__pfet_01v8_lvt[delvto]=0.13
+alter @m.xdut.xbias.xlp3.msky130_fd_pr__pfet_01v8_lvt[delvto]=0.13
+alter @m.xdut.xbias.xlp4.msky130_fd_pr__pfet_01v8_lvt[delvto]=0.13
+alter @m.xdut.xbias.xln1.msky130_fd_pr__pfet_01v8_lvt[delvto]=-0.13
+alter @m.xdut.xbias.xln2.msky130_fd_pr__pfet_01v8_lvt[delvto]=-0.13
+alter @m.xdut.xbias.xln3.msky130_fd_pr__pfet_01v8_lvt[delvto]=-0.13
+alter @m.xdut.xbias.xln4.msky130_fd_pr__pfet_01v8_lvt[delvto]=-0.13
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
-tran 0.5n 4320n
+tran 0.5n 4560n
+rusage time tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata trip.dat v(clk) v(dec) v(tap_a,tap_b) v(window)
+wrdata trip.dat v(clk) v(dec) v(tap_a,tap_b) v(window) v(xdut.vcal_p,xdut.vcal_n)
 .endc
 .end

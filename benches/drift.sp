@@ -1,41 +1,47 @@
-* drift: calibrate, trip point, 100 us with the pump idle and the clock stopped, trip point
+* drift: calibrate, calibration gain from two trip points, 100 us hold with the clock stopped, trip point
 .param powered=0
 .include benches/control_frame.sp
 
-* Changes sit on falling clock edges (10n*k - 5n acts on decision k). The clock runs 608 cycles,
-* stops low for 100 us and restarts on a cycle boundary.
+* Decision c is the rising edge at t_clock + c * 10 ns until the clock stops after 322 decisions.
+* It restarts 100 us later on the same grid, at decision 10322. A control change at
+* t_clock + c * 10 ns - 5 ns acts on decision c.
 .param t_on=195n
 .param t_preset_end=1475n
-.param t_cal_end=4035n
-.param t_first=4075n
-.param t_restart=106080n
-.param t_second=106115n
-.param steps=200
-.param span=2m
+.param t_clock=1500n
+.param run_cycles=322
+.param t_restart={t_clock + 10322 * 10n}
+.param first0=264
+.param first1=302
+.param first2=10324
+.param step0=4m
+.param span=40u
 .param rseg_ohm=2
+.func at(c) { t_clock + c * 10n - 5n }
 
-Vclock_run clock_source clock_mid pulse(0 {vdd} 0 100p 100p 4.9n 10n 608)
-Vclock_restart clock_mid 0 pulse(0 {vdd} {t_restart} 100p 100p 4.9n 10n)
+Vclock_run clock_source clock_late pulse(0 {vdd} {t_clock} 100p 100p 4.9n 10n {run_cycles})
+Vclock_late clock_late 0 pulse(0 {vdd} {t_restart} 100p 100p 4.9n 10n)
 Vbias_on bias_on 0 {vdd}
 Ven en_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
 Vpreset preset_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0)
-Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
-Vpump pump_en_s 0 pwl(0 0 {t_preset_end} 0 {t_preset_end + 100p} {vdd} {t_cal_end} {vdd} {t_cal_end + 100p} 0)
-Vchop chop_s 0 0
-Vfine fine_s 0 0
+Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {at(260)} {vdd} {at(260) + 100p} 0)
 
-* the same staircase before and after the hold, 10 uV a step, wide enough for the residual
-* offset after calibration
-Bload tap_b 0 I = (time >= t_first && time < t_first + steps * 10n ? -0.5 * span + span / steps * floor((time - t_first) / 10n) :
-+ (time >= t_second && time < t_second + steps * 10n ? -0.5 * span + span / steps * floor((time - t_second) / 10n) : 0)) / rseg_ohm
-Vwindow window 0 pwl(0 0 {t_first} 0 {t_first + 100p} {vdd} {t_first + steps * 10n} {vdd} {t_first + steps * 10n + 100p} 0
-+ {t_second} 0 {t_second + 100p} {vdd} {t_second + steps * 10n} {vdd} {t_second + steps * 10n + 100p} 0)
+* 256 calibration decisions, the last 64 fine, then 16 fine decisions forced one way by 2 mV at
+* the input, which move the trip point for the calibration gain
+Vpump pump_en_s 0 pwl(0 0 {at(4)} 0 {at(4) + 100p} {vdd} {at(260)} {vdd} {at(260) + 100p} 0
++ {at(284)} 0 {at(284) + 100p} {vdd} {at(300)} {vdd} {at(300) + 100p} 0)
+Vfine fine_s 0 pwl(0 0 {at(196)} 0 {at(196) + 100p} {vdd})
+Vforce force 0 pwl(0 0 {at(284)} 0 {at(284) + 100p} 2m {at(300)} 2m {at(300) + 100p} 0)
+Vchop chop_s 0 0
+.include benches/trip_search.sp
+
+.options trtol=1
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
-tran 0.5n 108130n 0 10n
+tran 0.5n 104950n 0 10n
+rusage time tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata trip.dat v(clk) v(dec) v(tap_a,tap_b) v(window)
+wrdata trip.dat v(clk) v(dec) v(tap_a,tap_b) v(window) v(xdut.vcal_p,xdut.vcal_n)
 .endc
 .end

@@ -1,0 +1,27 @@
+* offset schedule: preset with the clock held, trip point, 256 calibration decisions, trip point
+* The including deck sets powered, step0 and its solver options, and runs the transient.
+.include benches/control_frame.sp
+
+* The clock is held low through the preset, which needs no decisions. Decision c is the rising
+* edge at t_clock + c * 10 ns, and a control change at t_clock + c * 10 ns - 5 ns acts on it.
+.param t_on=195n
+.param t_preset_end=1475n
+.param t_clock=1500n
+.param first0=2
+.param first1=286
+.param first2=-1
+.param span=40u
+.param rseg_ohm=2
+.func at(c) { t_clock + c * 10n - 5n }
+
+Vclock clock_source 0 pulse(0 {vdd} {t_clock} 100p 100p 4.9n 10n)
+Vbias_on bias_on 0 {vdd}
+Ven en_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
+Vpreset preset_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0)
+Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0
++ {at(22)} 0 {at(22) + 100p} {vdd} {at(282)} {vdd} {at(282) + 100p} 0)
+Vpump pump_en_s 0 pwl(0 0 {at(26)} 0 {at(26) + 100p} {vdd} {at(282)} {vdd} {at(282) + 100p} 0)
+Vfine fine_s 0 pwl(0 0 {at(218)} 0 {at(218) + 100p} {vdd})
+Vchop chop_s 0 0
+Vforce force 0 0
+.include benches/trip_search.sp
