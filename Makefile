@@ -23,13 +23,27 @@ define vlnggen
 	mv $(dir $@).so $@
 endef
 
-.PHONY: all conversion cosim lint synth unit signoff pending test clean
+.PHONY: all conversion crossings cosim tools lint synth unit signoff pending test clean
 
 all: conversion
 
-# main job: one whole-circuit conversion at the typical corner
-conversion: cosim
-	signoff sim $(CONFIG) conversion --corner tt
+# Main job: one nominal whole-circuit conversion at tt with the product's PRESET_CYCLES, FIRST_CAL and
+# FINE_LAST, about 2,000 clock cycles. The run log is followed for the progress lines.
+MAIN := $(BUILD)/main
+conversion: $(COSIM)/main/bench.so
+	rm -rf $(MAIN) && mkdir -p $(MAIN)
+	( while [ ! -f $(MAIN)/spec/conversion/tt/run.log ]; do sleep 2; done; \
+	  tail -n +1 -F $(MAIN)/spec/conversion/tt/run.log 2>/dev/null | grep --line-buffered '^progress' ) & \
+	follower=$$!; \
+	signoff sim $(CONFIG) conversion -D conversion_deck=conversion_main.sp --corner tt --samples 0 \
+		--out $(MAIN) > $(MAIN).log 2>&1; status=$$?; \
+	kill $$follower 2>/dev/null; pkill -f "tail -n +1 -F $(MAIN)/" 2>/dev/null; \
+	grep -h -E '^(conversion|row|SIGNOFF)' $(MAIN).log || tail -n 20 $(MAIN).log; \
+	echo "README row whole_conversion: at least 60% of 512 decisions at +/-200 uV take the input's sign"; \
+	exit $$status
+
+$(COSIM)/main/bench.so: $(RTL) $(BENCH_RTL)
+	$(call vlnggen,-GCOUNTED=512 -GMEAS_COUNTED=256 -GPERCENT=1 -GPROGRESS=1 -GTIMEOUT=4000 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
 
 cosim: $(COSIM)/sequencer/tsuba_cosim.so $(COSIM)/whole/bench.so $(COSIM)/conversion/bench.so
 
@@ -41,6 +55,21 @@ $(COSIM)/whole/bench.so: $(RTL) $(BENCH_RTL)
 
 $(COSIM)/conversion/bench.so: $(RTL) $(BENCH_RTL)
 	$(call vlnggen,$(SHORT_START) -GCOUNTED=512 -GMEAS_COUNTED=256 -GPERCENT=1 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI; the
+# table of results is kept in doc/design_notes.rst.
+CROSSINGS := ff_low_hot,ss_cold,tt_rc_high,tt_rc_low,ss_rc_low,ff_rc_high
+crossings: cosim
+	signoff sim benches/crossings.toml preamp_op decision noise pump supply powerdown --corner $(CROSSINGS) \
+		--samples 0 --out $(BUILD)/crossings
+
+# every tool that the checks use; a missing one stops the run with a hint rather than a skip
+TOOLS := ngspice verilator iverilog vvp yosys signoff patch g++
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "missing kit: PDK_ROOT must hold sky130A" >&2; exit 1; }
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || { echo "missing pytest for $(PYTHON):" \
+		"python3 -m pip install pytest, or apt-get install python3-pytest on Debian's Python" >&2; exit 1; }
 
 lint:
 	verilator --lint-only -Wall --top-module sequencer rtl/sequencer.sv
@@ -63,7 +92,7 @@ pending:
 	@echo "signoff/pending: rows, cells and faults not yet met"
 	@cat signoff/pending
 
-test: cosim lint synth unit
+test: tools cosim lint synth unit
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -121,5 +121,14 @@ if run_conversions > 0
   stop when v(finished) > 0.5
   * the tester raises finished after both scans; 36 us covers the longest conversion bench
   tran 0.5n 36u
+  * The tester prints its figures before it raises finished, so a transient that stopped short
+  * of finished must void the run.
+  let finished_last = v(finished)[length(v(finished)) - 1]
+  if finished_last < supply / 2
+    echo "error: the transient ended before the tester finished"
+    quit 1
+  end
+  let stopped_ns = time[length(time) - 1] * 1e9
+  echo "stopped at $&stopped_ns ns, after the tester finished"
 end
 .endc

@@ -55,17 +55,38 @@ the way are in `doc/design_notes.rst`.
 ## Getting started
 
 ```
-make          # builds the cosimulation libraries and runs one whole-circuit conversion at tt
-make test     # builds everything, runs the own tests and `signoff run`, prints signoff/pending
+make          # one nominal whole-circuit conversion at tt with the product's sequencer values
+make test     # checks the tools, builds everything, runs the own tests and `signoff run`
 ```
 
-`make test` needs the machine's EDA tools: ngspice 45 (with d_cosim and `vlnggen`), Verilator 5,
-Icarus Verilog, Yosys with read_slang, Python 3 with pytest (`.ci/run` installs pytest), and the
-sign-off command `signoff`. `signoff` is the project's sign-off: its last line is its verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`, which `make test` prints.
+`make` builds the sequencer and scan tester for d_cosim and runs about 2,000 clock cycles of the
+whole circuit (about half an hour), printing a line at each start and at the end of each
+measurement period, and then the figure beside its row of the results table.
+
+`make test` checks first that every tool is there (`make tools`) and stops with a hint where one
+is missing. It needs GNU make, g++, patch, ngspice 45 (with d_cosim and `vlnggen`), Verilator 5,
+Icarus Verilog, Yosys with read_slang, Python 3 with pytest (`python3 -m pip install pytest`, or
+`apt-get install python3-pytest` on Debian's own Python), the SKY130 kit as `$PDK_ROOT/sky130A`,
+and the sign-off command `signoff`. `.ci/run` installs the Debian packages and pytest and then runs
+`make test`. `signoff` is the project's sign-off: its last line is its verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list, `signoff/pending`, which `make test` prints.
+
+| target | what it does |
+|---|---|
+| `make` | one nominal conversion at tt, product values, with progress |
+| `make test` | tools, cosimulation libraries, lint, synthesis, own tests, `signoff run`, pending list |
+| `make tools` | checks the tools and the kit |
+| `make cosim` | the d_cosim libraries of the whole-circuit benches |
+| `make lint`, `make synth` | Verilator lint and Yosys synthesis of the sequencer |
+| `make unit` | the own tests (pytest) |
+| `make signoff` | `signoff run signoff/tsuba.toml` alone |
+| `make pending` | prints `signoff/pending` |
 
 ## Ports of the analog top (cells/tsuba.sp)
+
+The subcircuit's port order is
+`tsuba tap_a tap_b ibias clk en cal chop pump_en fine preset dec ready vdd vss`.
 
 | port | kind | description |
 |---|---|---|
@@ -77,8 +98,10 @@ pending list, `signoff/pending`, which `make test` prints.
 | cal | digital in | 1 disconnects the taps, clamps out_p and out_n to vdd and shorts them |
 | chop | digital in | 1 crosses the taps |
 | pump_en | digital in | captured at the rising edge; that decision pumps the calibration |
+| fine | digital in | captured at the rising edge with pump_en; 1 pumps with the fine pump |
 | preset | digital in | 1 drives both storage nodes to vmid (0.6 vdd) with a 64 uA driver |
 | dec | digital out | 1 when out_p was above out_n; valid 4 ns after the rising edge until the next decision |
+| ready | digital out | 1 when this evaluation resolved; valid with dec |
 
 The sequencer's supply joins the rail upstream of tap_a too.
 
