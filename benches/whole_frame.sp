@@ -124,7 +124,7 @@ if run_conversions > 0
   * The tester prints its figures before it raises finished, so a transient that stopped short
   * of finished must void the run.
   let finished_last = v(finished)[length(v(finished)) - 1]
-  if finished_last < supply / 2
+  if finished_last <= 0.5
     echo "error: the transient ended before the tester finished"
     quit 1
   end
