@@ -4,6 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 COSIM := $(BUILD)/cosim
 CONFIG := signoff/tsuba.toml
+CORE_CONFIG := signoff/core.toml
 PYTHON ?= python3
 export TMPDIR := /tmp
 
@@ -27,10 +28,12 @@ endef
 
 all: conversion
 
+include layout/layout.mk
+
 # Main job: one nominal whole-circuit conversion at tt with the product's PRESET_CYCLES, FIRST_CAL and
 # FINE_LAST, about 2,000 clock cycles. The run log is followed for the progress lines.
 MAIN := $(BUILD)/main
-conversion: $(COSIM)/main/bench.so
+conversion: $(COSIM)/main/bench.so layout
 	rm -rf $(MAIN) && mkdir -p $(MAIN)
 	( while [ ! -f $(MAIN)/spec/conversion/tt/run.log ]; do sleep 2; done; \
 	  tail -n +1 -F $(MAIN)/spec/conversion/tt/run.log 2>/dev/null | grep --line-buffered '^progress' ) & \
@@ -59,7 +62,7 @@ $(COSIM)/conversion/bench.so: $(RTL) $(BENCH_RTL)
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI; the
 # table of results is kept in doc/design_notes.rst.
 CROSSINGS := ff_low_hot,ss_cold,tt_rc_high,tt_rc_low,ss_rc_low,ff_rc_high
-crossings: cosim
+crossings: cosim layout
 	signoff sim benches/crossings.toml preamp_op decision noise pump supply powerdown --corner $(CROSSINGS) \
 		--samples 0 --out $(BUILD)/crossings
 
@@ -85,15 +88,16 @@ $(BUILD)/synth/sequencer.v: rtl/sequencer.sv
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	signoff run $(CONFIG)
+signoff: cosim layout
+	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); sensor=$$?; exit $$((core | sensor))
 
 pending:
 	@echo "signoff/pending: rows, cells and faults not yet met"
 	@cat signoff/pending
 
-test: tools cosim lint synth unit
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: tools cosim layout lint synth unit
+	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); sensor=$$?; \
+		$(MAKE) --no-print-directory pending; exit $$((core | sensor))
 
 clean:
 	rm -rf $(BUILD)
