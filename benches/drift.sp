@@ -1,20 +1,23 @@
-* drift: calibrate, calibration gain from two trip points, 100 us hold with the clock stopped, trip point
+* drift: calibration gain from two trip points about the preset storage, 100 us hold with the clock stopped, trip point
 .param powered=0
 .include benches/control_frame.sp
 
-* Decision c is the rising edge at t_clock + c * 10 ns until the clock stops after 322 decisions.
-* It restarts 100 us later on the same grid, at decision 10322. A control change at
-* t_clock + c * 10 ns - 5 ns acts on decision c.
+* The preset leaves both storage nodes at vmid, near the balance that a calibration would reach,
+* and the clock is held low through it. Decision c is the rising edge at t_clock + c * 10 ns until
+* the clock stops after 60 decisions; it restarts 100 us later on the same grid, at decision
+* 10060. A control change at t_clock + c * 10 ns - 5 ns acts on decision c.
 .param t_on=195n
 .param t_preset_end=1475n
 .param t_clock=1500n
-.param run_cycles=322
-.param t_restart={t_clock + 10322 * 10n}
-.param first0=264
-.param first1=302
-.param first2=10324
-.param step0=4m
-.param span=40u
+.param run_cycles=60
+.param t_restart={t_clock + 10060 * 10n}
+.param first0=2
+.param first1=40
+.param first2=10062
+.param step0=8m
+* The staircase after each search steps 11.4 uV, about a twentieth of the offset limit. At 5.7 uV
+* a step, windows at trtol 1 and at reltol 1e-4 alike switched three times over one step.
+.param span=80u
 .param rseg_ohm=2
 .func at(c) { t_clock + c * 10n - 5n }
 
@@ -23,14 +26,12 @@ Vclock_late clock_late 0 pulse(0 {vdd} {t_restart} 100p 100p 4.9n 10n)
 Vbias_on bias_on 0 {vdd}
 Ven en_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
 Vpreset preset_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0)
-Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {at(260)} {vdd} {at(260) + 100p} 0)
+Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0)
 
-* 256 calibration decisions, the last 64 fine, then 16 fine decisions forced one way by 2 mV at
-* the input, which move the trip point for the calibration gain
-Vpump pump_en_s 0 pwl(0 0 {at(4)} 0 {at(4) + 100p} {vdd} {at(260)} {vdd} {at(260) + 100p} 0
-+ {at(284)} 0 {at(284) + 100p} {vdd} {at(300)} {vdd} {at(300) + 100p} 0)
-Vfine fine_s 0 pwl(0 0 {at(196)} 0 {at(196) + 100p} {vdd})
-Vforce force 0 pwl(0 0 {at(284)} 0 {at(284) + 100p} 2m {at(300)} 2m {at(300) + 100p} 0)
+* 16 fine decisions forced one way by 2 mV at the input move the trip point for the calibration gain
+Vpump pump_en_s 0 pwl(0 0 {at(22)} 0 {at(22) + 100p} {vdd} {at(38)} {vdd} {at(38) + 100p} 0)
+Vfine fine_s 0 {vdd}
+Vforce force 0 pwl(0 0 {at(22)} 0 {at(22) + 100p} 2m {at(38)} 2m {at(38) + 100p} 0)
 Vchop chop_s 0 0
 .include benches/trip_search.sp
 
@@ -38,7 +39,7 @@ Vchop chop_s 0 0
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
-tran 0.5n 104950n 0 10n
+tran 0.5n 102330n 0 10n
 rusage time tranpoints
 set wr_singlescale
 set wr_vecnames

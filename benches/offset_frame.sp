@@ -7,10 +7,14 @@
 .param t_on=195n
 .param t_preset_end=1475n
 .param t_clock=1500n
+.param run_cycles=100000
+.param t_restart=1
 .param first0=2
 .param first1=286
 .param first2=-1
-.param span=40u
+* The staircase after each search steps 11.4 uV, about a twentieth of the offset limit. At 5.7 uV
+* a step, windows at trtol 1 and at reltol 1e-4 alike switched three times over one step.
+.param span=80u
 .param rseg_ohm=2
 .func at(c) { t_clock + c * 10n - 5n }
 

@@ -1,9 +1,8 @@
 * trip points by successive approximation, each followed by a short staircase about its result
 * The including deck sets t_clock (its first rising clock edge), first0 to first2 (the first
 * decision of each search, or -1), step0 and span, and gives the input between searches as v(force).
-* A deck that stops its clock sets run_cycles and t_restart, so the update pulse stops with it.
-.param run_cycles=100000
-.param t_restart=1
+* It also sets run_cycles and t_restart, where its clock stops and starts again, so the update
+* pulse stops with it. A later .param overrides an earlier one, so this file sets no defaults.
 .param search_cycles=12
 .param window_cycles=8
 

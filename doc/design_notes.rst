@@ -142,6 +142,120 @@ Drift staircase too narrow
    read the same trip point (-86 uV) before and after the hold, less than one 10 uV step apart. Shown by
    ``signoff run`` and by ``signoff sim signoff/tsuba.toml drift --corner ff_hot``.
 
+Every corner on a converged solver
+----------------------------------
+
+These entries come from the second step, which closes the transistor rows at every corner. The
+runs named are ``signoff sim`` runs on the schematic, or the decks that such a run wrote, rerun
+with ``ngspice -b`` after one line of solver options was changed.
+
+Trip points by successive approximation
+   The offset, drift and calibration-range benches read each trip point with a search of 12
+   decisions, which halves its step after each decision (8 mV first, 16 mV in the
+   calibration-range bench), followed by a staircase of 8 decisions across 80 uV about its
+   result. ``trip.py`` reads the staircase and fails it unless it switches exactly once. A trip
+   point costs 20 decisions where the 64-step staircase cost 64, and it is read to half a
+   staircase step (5.7 uV) rather than 31 uV. The preset now runs with the clock held low, so
+   its 1.28 us cost almost nothing. The offset bench simulates 306 decisions.
+
+Solver settings of the offset bench
+   The offset bench at tt, nominal and sample 6, was rerun with each setting below on the first
+   cut's single pump (``signoff sim signoff/tsuba.toml offset --corner tt``, then the written
+   deck with its options line changed). The staircase then stepped 5.7 uV. CPU time is ngspice's
+   own on a machine loaded with about 12 runs on 8 cores.
+
+   ======================  ==========  ==============================  =========================
+   options                 points      nominal raw / after (uV)        sample 6 raw / after (uV)
+   ======================  ==========  ==============================  =========================
+   defaults                34,600      first search wrong (297 s)      first search wrong (265 s)
+   trtol=1                 77,200      3.0 / 19.3 (624 s)              3246.4 / 66.7
+   chgtol=1e-16            96,400      2.6 / 21.4 (761 s)              3250.7 / 20.6 (781 s)
+   reltol=1e-4             89,300      1.0 / 19.3 (750 s)              window after calibration
+                                                                       switched 3 times over
+                                                                       5.8 uV (712 s)
+   ======================  ==========  ==============================  =========================
+
+   At the defaults the first search ended beyond its staircase, the symptom of the W1 review
+   row. Every other setting agrees on the raw trip points within 4 uV. After calibration the
+   single pump leaves the storage one coarse step (about 60 uV at the input) either side of
+   balance, so the figure depends on the last decision and sample 6 read 66.7 uV at trtol=1
+   against 20.6 uV at chgtol=1e-16. At 5.7 uV a step, three of six tt samples at trtol=1 and
+   sample 6 at reltol=1e-4 switched three times within one step, so the staircase now steps
+   11.4 uV. trtol=1 is the cheapest setting that reads every window.
+
+Drift hold held to short steps
+   The drift bench with the new trip searches did not finish at ff_hot in 30 minutes (22 CPU
+   minutes). Its decision index was a ``floor`` of time, which steps every 10 ns through the
+   100 us hold and held the solver to short steps. The index now stands still while the clock
+   is stopped. Shown by ``signoff sim signoff/tsuba.toml drift --corner ff_hot``.
+
+Calibration-range offset in the preamp loads
+   A threshold shift on one load finger of the preamp cannot give 20 mV: in the preamp
+   operating-point deck at tt, a shift of -0.5 V on one finger moved the outputs apart by
+   130 mV (about 11 mV at the input), and larger shifts take the pair out of saturation. The
+   bench shifts all four load fingers of each side, by +0.13 V on one side and -0.13 V on the
+   other. With 0.1 V the run at tt started at 15.2 mV and ended at 64 uV after 256 decisions
+   (``signoff sim signoff/tsuba.toml calrange --corner tt``).
+
+Whole-circuit frame read a stopped transient as failed
+   The check that voids a run whose transient stopped before the tester finished compared
+   ``finished`` with vdd / 2, while the stop condition fires at 0.5 V, so the first run with it
+   failed after reading 64 of 64 at both signs. It now uses the stop condition's level. Shown by
+   ``signoff sim signoff/tsuba.toml whole --corner tt --samples 0``.
+
+Drawn core
+----------
+
+``layout/core.py`` draws ``core`` with ``klayout.db`` into ``build/gds/core.gds``, and
+``signoff run signoff/core.toml`` judges it (DRC in KLayout's deck and Magic's full rules, LVS,
+extraction, and the decision time of the extracted core). Rows from the bottom: the preamp pair
+over two rows in two-finger units A B B A, then the tail switch around the calibration pair A B B
+A, the latch's input pair and its cross-coupled nfets each as a cross quad over two rows, the
+reset pfets, and the cross-coupled pfets A B B A. Dummies share the outer diffusion and sit on
+the neighbouring net, so LVS drops them. The block is 15.95 um by 72.75 um (1160 um2). The
+failures met on the way:
+
+li.3 on short-gate dummies
+   KLayout found 10 errors and Magic 30, at a 0.08 um notch between a dummy's local-interconnect
+   tie and its contact pad. The tie is now one full-height rectangle. Shown by
+   ``signoff run signoff/core.toml --only drc,lvs``.
+
+Cells without a layout in an analog configuration
+   Listing preamp_bias and latch_out in ``signoff/core.toml`` stopped the row with "has no layout
+   yet". Only ``core`` is listed, and the decision deck's own copies of the other two cells serve
+   as bench parts.
+
+Offset from one-sided wiring
+   The first full run read -1.6 mV of offset and no decision at ss_cold. Shared-net trunks ran on
+   one side and the outer bus of one half lay beside the tap strip. Averaging each p/n pair of
+   capacitors in the extracted netlist took the offset from -1.37 mV to -21 uV, which confirmed
+   the cause. The bus stacks are now mirrored, shared nets are wired to both sides, and supply
+   lines run either side of each band. With single-row A B B A pairs on separate diffusions,
+   integ_n coupled 1.6 fF to regen_p against 0.7 fF on the other side, so the latch's input and
+   cross-coupled pairs became cross quads. The p and n mirror capacitances now agree within
+   0.4 fF.
+
+clk_int shorted to both rails
+   LVS found clk_int on vdd and vss, with via.4a, met1.2 and met1.6 errors, where vias on the gate
+   band's supply lines landed with no metal 1 under them. Those vias are gone.
+
+Wiring load on the latch nodes
+   With met3 trunks over the block the latch nodes carried 20 to 24 fF and the core decided
+   nothing at ss_hot or ss_cold. Removing only the regen and integ wiring capacitance from the
+   netlist gave 1.98 ns, so the regen buses moved outermost with a free track between the
+   halves, the reset pfets moved beside the cross-coupled nfets and the calibration row back
+   under the input pair. A wider bus pitch (0.7, 0.9 and 1.2 um) moved the totals by at most
+   3 fF. The extracted core now decides in 2.16 ns at tt, 3.09 ns at ss_cold, 3.40 ns at ss_hot
+   and 1.79 ns at ff_hot (``decision_time_core``), against 1.09 ns on the schematic at tt, and
+   its regeneration time constant is 106 ps against about 40 ps. Its nets carry 17 to 30 fF
+   (pre 29.6, pair_tail 30.3, integ 23.7, regen 20.5 and 20.9, clk_int 20.8 fF), where the
+   schematic's estimates were 1 to 4 fF. A denser latch is the next lever if the whole-circuit
+   rows suffer.
+
+Lock failed for every configuration
+   ``signoff/tsuba.limits.toml`` differed from the locked copy, whose rows had been reordered
+   longest first. It was copied again with ``rsync -rl --exclude pending ../shared/lock/ .``.
+
 CI cost and budget
 ------------------
 
