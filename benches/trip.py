@@ -123,7 +123,9 @@ def read_windows(path, vdd):
     edges = rising_edges(times, clock, threshold)
     if len(edges) < 2:
         raise TripError("fewer than two clock edges")
-    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    # the median interval, because a drift run stops its clock between windows
+    intervals = sorted(later - earlier for earlier, later in zip(edges, edges[1:]))
+    period = intervals[len(intervals) // 2]
 
     trips = []
     for start, stop in windows(times, marker, threshold):

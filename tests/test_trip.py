@@ -92,6 +92,22 @@ def record_decisions(path, inputs, outcomes):
 STAIRCASE = [-100e-6 + 20e-6 * k for k in range(11)]
 
 
+def test_clock_stopped_between_windows(tmp_path):
+    # two windows 50 us apart with the clock stopped low between them, trip points 30 and 70 uV
+    first = tmp_path / "first.dat"
+    second = tmp_path / "second.dat"
+    record_decisions(first, STAIRCASE, [0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1])
+    record_decisions(second, STAIRCASE, [0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1])
+    lines = first.read_text().splitlines()
+    for line in second.read_text().splitlines()[1:]:
+        fields = line.split()
+        fields[0] = f"{float(fields[0]) + 50e-6:.6e}"
+        lines.append(" ".join(fields))
+    data = tmp_path / "trip.dat"
+    data.write_text("\n".join(lines) + "\n")
+    assert trip.trip_points(str(data), VDD) == [pytest.approx(30e-6, abs=1e-9), pytest.approx(70e-6, abs=1e-9)]
+
+
 def test_clean_window_reads_midpoint(tmp_path):
     data = tmp_path / "trip.dat"
     record_decisions(data, STAIRCASE, [0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1])
