@@ -12,9 +12,10 @@
 .param first0=2
 .param first1=286
 .param first2=-1
-* The staircase after each search steps 11.4 uV, about a twentieth of the offset limit. At 5.7 uV
-* a step, windows at trtol 1 and at reltol 1e-4 alike switched three times over one step.
-.param span=80u
+* The staircase after each search steps 22.9 uV, under a tenth of the offset limit. Finer steps
+* switched three times within one step: at 5.7 uV on the schematic at trtol 1 and at reltol 1e-4
+* alike, and at 11.4 uV on the extracted core, whose latch regenerates more slowly.
+.param span=160u
 .param rseg_ohm=2
 .func at(c) { t_clock + c * 10n - 5n }
 

@@ -183,11 +183,26 @@ Solver settings of the offset bench
    sample 6 at reltol=1e-4 switched three times within one step, so the staircase now steps
    11.4 uV. trtol=1 is the cheapest setting that reads every window.
 
-Drift hold held to short steps
-   The drift bench with the new trip searches did not finish at ff_hot in 30 minutes (22 CPU
-   minutes). Its decision index was a ``floor`` of time, which steps every 10 ns through the
-   100 us hold and held the solver to short steps. The index now stands still while the clock
-   is stopped. Shown by ``signoff sim signoff/tsuba.toml drift --corner ff_hot``.
+Clock running through the drift hold
+   The drift bench with the new trip searches did not finish at ff_hot in 30 minutes (22 and 29
+   CPU-minutes in two runs). The search include set defaults for run_cycles and t_restart after
+   the deck had set its own, and a later ``.param`` wins, so the clock and the search's update
+   pulse ran through the whole 100 us hold. A rerun of the first 3 us with every node written
+   out showed the clock still toggling after its last planned cycle. The include now sets no
+   defaults. The decision index also stands still while the clock is stopped, so nothing steps
+   every 10 ns in the hold. The drift run then took 3 CPU-minutes. Shown by
+   ``signoff sim signoff/tsuba.toml drift --corner ff_hot``.
+
+Drift from the preset storage
+   The drift row needs the storage near balance, the calibration gain and a hold with the pump
+   idle, and not a calibration. The bench now starts from the preset, where both nodes sit at
+   vmid, reads a trip point, pumps 16 decisions one way with 2 mV at the input, reads a second
+   trip point (the two give k_cal), holds for 100 us with the clock stopped, and reads a third.
+   The drift is k_cal times the change of the mean storage difference between the second and
+   third windows. It simulates 80 decisions. After the restart the first search read about
+   30 uV low at ff_hot for a few decisions, so the last search starts 20 decisions after the
+   clock restarts. ``trip.py`` took the clock period from the first and last edges, which the
+   hold spoils, and now takes the median interval (a test with a stopped clock covers it).
 
 Calibration-range offset in the preamp loads
    A threshold shift on one load finger of the preamp cannot give 20 mV: in the preamp
@@ -255,6 +270,19 @@ Wiring load on the latch nodes
 Lock failed for every configuration
    ``signoff/tsuba.limits.toml`` differed from the locked copy, whose rows had been reordered
    longest first. It was copied again with ``rsync -rl --exclude pending ../shared/lock/ .``.
+
+Decision memory on the extracted core
+   With the extracted core in the models configuration, the offset bench at tt read decisions
+   that alternated 1, 0, 1, 0 across a staircase of 11.4 uV steps, about 30 uV of memory from
+   one decision to the next, and its first search ended outside its staircase. The drift bench at
+   ff_hot, with 22.9 uV steps, gave k_cal = 0.058, a storage change of 1.18 uV over the hold and
+   0.07 uV of drift. The extracted offset run also took 16 CPU-minutes against about 10 for the
+   schematic. The extracted core's latch nodes carry 17 to 30 fF of wiring (see Drawn core), so
+   the reset and equalising devices sized for the schematic may not clear them within the low
+   phase; that is not yet shown. Until a denser latch is drawn, ``signoff/tsuba.toml`` keeps the
+   schematic core, and the extracted rows are listed in ``signoff/pending``
+   (``extracted_rows``). Shown by ``signoff sim signoff/tsuba.toml offset --corner tt`` and
+   ``... drift --corner ff_hot`` with the core's layout key in place.
 
 CI cost and budget
 ------------------
