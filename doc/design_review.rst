@@ -157,3 +157,104 @@ Second review
        flag. The longest conversion is 204,924 cycles (2.05 ms at 100 MHz).
      - ``tests/test_scan_tester.py`` (done stays clear while busy; the tester refuses a result
        without it).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit (every block on transistors, converting at tt) was read again with its
+benches and run notes, with two short runs at tt that froze the storage and stepped the input, and
+the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_hd for timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With the storage frozen at balance and the input rising over 4 mV at tt, reltol 1e-3 read
+       0, 1, 0, 1 across about 1 mV, where reltol 1e-5 switched once. The calibration loop's runs
+       of like decisions and its 790 to 832 uV residual came from the solver.
+     - Serious
+     - Every bench that resolves a trip point, a step or a drift sets its own tolerance, the
+       loosest that a ten times tighter run moves by under a tenth of its limit, and a noiseless
+       trip window must switch exactly once.
+     - The solver runs in ``doc/design_notes.rst`` (Solver settings), and ``benches/trip.py``,
+       which fails any window that switches more than once.
+   * - W2
+     - The trip reader accepted a window that switched more than once, reading -95 uV where the
+       clean run read -32 uV.
+     - Serious
+     - ``trip.py`` fails such a window and prints the width between its first 1 and its last 0.
+     - ``tests/test_trip.py`` (a window that switches five times over 60 uV, one flipped decision,
+       a blurred record).
+   * - W3
+     - A single pump with alpha 0.0025 reaches about 16 mV at tt in 256 decisions, and the range
+       bench started beyond the range and pumped back towards vmid, the easy direction.
+     - Serious
+     - A coarse pump sized to reach 20 mV in FIRST_CAL - FINE_LAST decisions from preset, and a
+       range bench that starts from preset with an offset of over 20 mV built into the preamp
+       loads.
+     - ``calrange`` bench with the ``cal_range`` and ``cal_range_start`` project rows at every
+       corner.
+   * - W4
+     - dec feeds the sequencer's xor, adder and state logic directly; with a 4 ns input delay the
+       worst setup slack was -3.89 ns at the slow corner.
+     - Serious
+     - A capture flop with no logic in front, arithmetic one cycle later.
+     - Not built yet, listed as ``W4_capture_flop`` in ``signoff/pending``.
+   * - W5
+     - The scan register is the result register, so a scan near the end of a conversion tears
+       the word, and a second poll reads zero.
+     - Serious
+     - A separate shift register, loaded when scan_en rises.
+     - Not built yet, listed as ``W5_scan_register`` in ``signoff/pending``.
+   * - W6
+     - A ratio pump needs a share (1 + f) / 2 of up decisions to hold a difference D, f = D / (2
+       delta), which with noise leaves 0.46 sigma_n at a 12 mV offset, 280 to 330 uV at three
+       sigma with the dither.
+     - Serious
+     - The fine pump moves a differential charge that does not depend on the storage difference
+       to first order, so f stays small (see ``cells/cal_pump.sp``).
+     - The fine pump's step tables from ``benches/pump.sp``; the model's noisy residual row is not
+       built yet (``S1_noisy_calibration``).
+   * - W7
+     - The offset rows need 32 transients of at least 256 cycles; at a tight tolerance that is
+       about 260 CPU-minutes before the whole-circuit benches.
+     - Serious
+     - A budget built bench by bench from measured costs, with the plan's levers: no clocked
+       preset, trip points by successive approximation, controls from sources, and the cheapest
+       solver settings that pass the convergence check.
+     - The budget table in ``doc/design_notes.rst`` and the CI run's own time.
+   * - W8
+     - Decisions 1, 0, 1, 1, 1, ... stop a later calibration period after 32 with the flag clear.
+     - Minor
+     - A period ends at a reversal of the current decision against the one before it, once
+       CAL_CYCLES are pumped.
+     - ``tests/test_sequencer.py::test_reversal_against_the_decision_before``.
+   * - W9
+     - ready was internal, so an unresolved decision was counted with the previous dec and
+       counted as pumped though the pulse generator skipped it.
+     - Minor
+     - ready is a port of the analog top and an input of the sequencer; an unresolved decision is
+       neither counted nor pumped, and the next takes its place.
+     - ``tests/test_sequencer.py`` (unresolved pumped and counted decisions) and
+       ``tests/test_scan_tester.py``.
+   * - W10
+     - 20 uV is finer than the difference of two trip points can read, each carrying about 10 uV
+       of solver error.
+     - Minor
+     - The drift row reads k_cal times the change of vcal_p - vcal_n over the hold, with k_cal
+       from two trip points in the same run.
+     - ``drift`` bench (``kcal``, ``storage_change_uv``, ``drift_uv``).
+   * - W11
+     - The single-step budgets were left after the pump split: 20 mV in 192 coarse decisions
+       needs alpha near 0.0047 at tt and a fine-to-coarse ratio of at least 11 at ss_cold.
+     - Minor
+     - ``cells/cal_pump.sp`` states alpha or the charge of each pump and their ratio beside the
+       devices.
+     - ``benches/pump.sp`` step tables at every corner; the model's tables are not built yet
+       (``model``).
