@@ -1,13 +1,13 @@
-* drift: calibration gain from two trip points about the preset storage, 100 us hold with the clock stopped, trip point
+* drift: calibration gain from two trip points about the preset storage, then 100 us with the clock stopped
 .param powered=0
 .include benches/control_frame.sp
 
 * The preset leaves both storage nodes at vmid, near the balance that a calibration would reach,
 * and the clock is held low through it. Decision c is the rising edge at t_clock + c * 10 ns until
 * the clock stops after 60 decisions; it restarts 100 us later on the same grid, at decision
-* 10060. A control change at t_clock + c * 10 ns - 5 ns acts on decision c. The last search waits
-* 20 decisions after the restart, because searches that started 2 decisions after it read about
-* 30 uV low at ff_hot.
+* 10060, for 12 decisions whose storage difference ends the hold. A control change at
+* t_clock + c * 10 ns - 5 ns acts on decision c. No trip point is read after the hold, because the
+* drift needs only the storage, and windows read there switched more than once at ff_hot.
 .param t_on=195n
 .param t_preset_end=1475n
 .param t_clock=1500n
@@ -15,7 +15,7 @@
 .param t_restart={t_clock + 10060 * 10n}
 .param first0=2
 .param first1=40
-.param first2=10080
+.param first2=-1
 .param step0=8m
 * The staircase after each search steps 22.9 uV, under a tenth of the offset limit. Finer steps
 * switched three times within one step: at 5.7 uV on the schematic at trtol 1 and at reltol 1e-4
@@ -42,7 +42,7 @@ Vchop chop_s 0 0
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
-tran 0.5n 102520n 0 10n
+tran 0.5n 102225n 0 10n
 rusage time tranpoints
 set wr_singlescale
 set wr_vecnames

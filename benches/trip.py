@@ -18,6 +18,7 @@ the storage between two others. Figures are named on the command line:
 abs:K and signed:K give window K's trip point in uV, absdiff:K:L the distance between two trip
 points, kcal:K:L the trip-point move over the storage move from window K to L, storage_uv:K:L the
 storage move from K to L in uV, and drift:J:K:L the magnitude of kcal:J:K times storage_uv:K:L.
+In storage_uv and drift the last window may be named tail: the decisions after the last window.
 """
 
 import math
@@ -106,7 +107,12 @@ def trip_points(path, vdd):
 
 
 def read_windows(path, vdd):
-    """Each window's trip point, and its mean storage difference where the record has one."""
+    return read_record(path, vdd)[0]
+
+
+def read_record(path, vdd):
+    """Each window's trip point with its mean storage difference where the record has one, and
+    the median storage difference over the decisions after the last window (None if too few)."""
     header, rows = read_columns(path)
     columns = list(zip(*rows))
     times = columns[0]
@@ -158,16 +164,34 @@ def read_windows(path, vdd):
                             f"between its first 1 and its last 0")
         trip = 0.5 * (decisions[last_zero][0] + decisions[first_one][0])
         trips.append((trip, sum(levels) / len(levels) if storage is not None else None))
-    return trips
+
+    tail = None
+    spans = windows(times, marker, threshold)
+    if storage is not None and spans:
+        # the median, so the kick that a clock restart puts on the storage at its first edge
+        # does not count
+        after = sorted(value_at(times, storage, edge) for edge in edges if edge > spans[-1][1])
+        if len(after) >= 4:
+            tail = after[len(after) // 2]
+    return trips, tail
 
 
-def figure(rule, trips, storage=None):
+def figure(rule, trips, storage=None, tail=None):
     parts = rule.split(":")
+    tail_named = parts[-1] == "tail" and parts[0] in ("storage_uv", "drift")
+    indices = parts[1:-1] if tail_named else parts[1:]
     try:
-        picks = [trips[int(part)] for part in parts[1:]]
-        levels = [storage[int(part)] for part in parts[1:]] if storage is not None else None
+        picks = [trips[int(part)] for part in indices]
+        levels = [storage[int(part)] for part in indices] if storage is not None else None
     except (IndexError, ValueError):
         raise TripError(f"rule {rule} names a window that is not there ({len(trips)} found)")
+    if tail_named:
+        if storage is None:
+            raise TripError(f"rule {rule} needs the storage difference {STORAGE} in the record")
+        if tail is None:
+            raise TripError(f"rule {rule} needs four or more decisions after the last window")
+        picks.append(None)
+        levels = (levels or []) + [tail]
     if parts[0] == "abs" and len(picks) == 1:
         return abs(picks[0]) * 1e6
     if parts[0] == "signed" and len(picks) == 1:
@@ -196,13 +220,13 @@ def main(arguments):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if not arguments:
         raise TripError("no figures named")
-    found = read_windows(os.path.join(folder, "trip.dat"), vdd)
+    found, tail = read_record(os.path.join(folder, "trip.dat"), vdd)
     trips = [trip for trip, _ in found]
     storage = [level for _, level in found]
     figures = []
     for argument in arguments:
         name, _, rule = argument.partition("=")
-        value = figure(rule, trips, storage)
+        value = figure(rule, trips, storage, tail)
         if not math.isfinite(value):
             raise TripError(f"{name} is not finite")
         figures.append(f"{name} = {value:.5g}" if rule.startswith("kcal") else f"{name} = {value:.2f}")

@@ -200,6 +200,44 @@ def test_calibration_gain_and_drift(tmp_path, hold, drift):
     assert trip.figure("drift:0:1:2", trips, levels) == pytest.approx(drift, rel=1e-4)
 
 
+def tail_record(path, hold, tail_cycles):
+    """Two windows (trip points 125 and 325 uV, storage 10 mV then 7.4 mV) and tail_cycles decisions
+    after them, outside any window, with the storage moved by hold."""
+    record(path, [110e-6, 310e-6], windows=2, storage=[0.010, 0.0074])
+    lines = path.read_text().splitlines()
+    inside = [index for index, line in enumerate(lines[1:], start=1) if float(line.split()[4]) > 0]
+    lines = lines[:inside[-1] + 1]
+    last = float(lines[-1].split()[0])
+    for index in range(1, int(tail_cycles * PERIOD / STEP) + 1):
+        time = last + index * STEP
+        clock = VDD if (index * STEP) % PERIOD < 0.5 * PERIOD else 0.0
+        # the first edge after the windows carries a 60 uV kick, as a clock restart does
+        level = 0.0074 + hold + (60e-6 if index * STEP <= PERIOD else 0.0)
+        lines.append(f"{time:.6e} {clock:.3f} 0.000 0.000000e+00 0.000 {level:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("hold, drift", [(-130e-6, 10.0), (260e-6, 20.0)])
+def test_drift_to_the_decisions_after_the_last_window(tmp_path, hold, drift):
+    data = tmp_path / "trip.dat"
+    tail_record(data, hold, 10)
+    found, tail = trip.read_record(str(data), VDD)
+    trips = [value for value, _ in found]
+    levels = [level for _, level in found]
+    assert tail == pytest.approx(0.0074 + hold, abs=1e-12)
+    assert trip.figure("storage_uv:1:tail", trips, levels, tail) == pytest.approx(hold * 1e6, abs=1e-3)
+    assert trip.figure("drift:0:1:tail", trips, levels, tail) == pytest.approx(drift, rel=1e-4)
+
+
+def test_tail_needs_decisions_after_the_last_window(tmp_path):
+    data = tmp_path / "trip.dat"
+    tail_record(data, -130e-6, 2)
+    found, tail = trip.read_record(str(data), VDD)
+    assert tail is None
+    with pytest.raises(trip.TripError, match="after the last window"):
+        trip.figure("drift:0:1:tail", [value for value, _ in found], [level for _, level in found], tail)
+
+
 def test_storage_rules_need_the_storage_column(tmp_path):
     data = tmp_path / "trip.dat"
     record(data, [110e-6, 310e-6], windows=2)
