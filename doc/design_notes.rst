@@ -199,10 +199,18 @@ Drift from the preset storage
    vmid, reads a trip point, pumps 16 decisions one way with 2 mV at the input, reads a second
    trip point (the two give k_cal), holds for 100 us with the clock stopped, and reads a third.
    The drift is k_cal times the change of the mean storage difference between the second and
-   third windows. It simulates 80 decisions. After the restart the first search read about
-   30 uV low at ff_hot for a few decisions, so the last search starts 20 decisions after the
-   clock restarts. ``trip.py`` took the clock period from the first and last edges, which the
-   hold spoils, and now takes the median interval (a test with a stopped clock covers it).
+   third windows. After the restart the first search read about 30 uV low at ff_hot for a few
+   decisions, so the last search was moved 20 decisions after the restart, and in the first
+   full run the window after the hold of sample 2 still switched three times within one 22.9 uV
+   step. The drift needs no trip point after the hold, so the bench now restarts the clock for 12
+   decisions and ``trip.py`` reads the median storage difference over them (the median, because
+   the restart kicks the storage by about 60 uV at its first edge). The storage also creeps by
+   about 0.1 uV a decision while the clock runs with the pump idle. The bench simulates 72
+   decisions and takes about 4 CPU-minutes. ``trip.py`` took the clock period from the first and
+   last edges, which the hold spoils, and now takes the median interval. Tests with a stopped
+   clock and with a kicked first sample cover both. At ff_hot over the row's 3 samples:
+   k_cal = 0.072 to 0.099, a storage change of -2.32 to 4.09 uV and a drift of 0.03 to 0.41 uV
+   on the schematic (``signoff sim signoff/tsuba.toml drift --corner ff_hot``).
 
 Calibration-range offset in the preamp loads
    A threshold shift on one load finger of the preamp cannot give 20 mV: in the preamp

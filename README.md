@@ -8,7 +8,8 @@ between measurement periods on two charge-pumped storage voltages, and chops the
 each period so that what offset remains cancels. One instance sits on each power domain, so
 wafer-sort screening can name the domain that leaks. On a fresh machine, `make` runs one
 whole-circuit conversion at the typical corner and `make test` builds everything and runs every
-check (see Getting started).
+check (see Getting started). The matched devices of the preamp and the latch form a drawn
+common-centroid core, shown below the block diagram.
 
 ```
  rail_a ──R_seg── rail_b          vdd (joins rail_a), vss, ibias, clk
@@ -22,8 +23,13 @@ check (see Getting started).
            │                                     ┌───────┴────────────┴──┐      │ pump_en preset
            └─────────────────────────────────────┤ cal_pump, both sides  │◄─────┤
                                                  └──────────▲────────────┘      │
-                                                      pulse_gen ◄── dec, ready, pump_en, clk
+                                                      pulse_gen ◄── dec, ready, pump_en, fine, clk
 ```
+
+![The drawn core: preamp pair, tail and calibration pair, latch input and cross-coupled pairs, reset pfets](doc/core_layout.png)
+
+The core (`layout/core.py`, 15.95 um by 72.75 um, drawn upright and shown turned) passes DRC, LVS
+and its decision-time row in `signoff/core.toml`.
 
 ## Results
 
@@ -112,17 +118,23 @@ constant near 0.5 ns). The preamp is an nfet_01v8_lvt pair with its gates at the
 triode pfet loads. A replica finger stacked on a pfet diode biases the load gates so that the
 load drop stays near 0.3 V without an amplifier loop: 0.27 to 0.35 V and a gain of 7.6 to 9.3
 over tt, ss at 1.62 V (-40 and 85 C) and ff at 1.98 V (-40 and 85 C), from `benches/preamp_op.sp`
-run at each on the schematic. With no feedback amplifier in the sensor, there is no stability or
-start-up row. The latch is a clocked cross-coupled latch whose input devices sit in series
-with calibration nfets driven by vcal_p and vcal_n; an SR latch holds dec through the reset
-phase and a `ready` flag says whether this evaluation resolved.
+run at each on the schematic of the first cut. With no feedback amplifier in the sensor, there is
+no stability or start-up row. The latch is a clocked cross-coupled latch whose input devices sit
+in series with calibration nfets driven by vcal_p and vcal_n; an SR latch holds dec through the
+reset phase and a `ready` flag says whether this evaluation resolved.
+
+The preamp and latch are split for drawing into three cells. `cells/core.sp` holds only the
+matched devices (the preamp's input pair and the latch's regenerative stage), `cells/preamp_bias.sp`
+the mirror, replica, loads and power-down, and `cells/latch_out.sp` the clock buffer, winner flags,
+hold latch and output buffers.
 
 During calibration the taps are disconnected and both preamp inputs sit at vdd. After each
 decision the pulse generator fires, in the clock's low phase, a charge pulse that takes a 2.6 fF
 pump capacitor to vmid + delta or vmid - delta (delta = 0.12 vdd), then a share pulse that
 connects it to the 2 pF storage node. Each step is therefore alpha (Vref - vcal) with alpha near
 0.0025, and the side whose path conducted more steps down. Nothing is pumped when the decision
-did not resolve (ready low).
+did not resolve (ready low). The pump has no separate fine capacitor yet, so the fine port of the
+analog top is not connected inside it (see `signoff/pending`).
 
 ## Sequencer (rtl/sequencer.sv)
 
@@ -195,8 +207,9 @@ counted or pumped decision adds one cycle, so a latch that never resolves keeps 
 |---|---|
 | cells/ | one SPICE subcircuit per block, sizes with their reasons |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the scan tester and `trip.py`, which reads trip points |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| benches/ | ngspice testbenches, the scan tester, `trip.py`, which reads trip points, and the crossings configuration |
+| layout/ | `core.py`, which draws the core, and `plot.py`, which draws its picture |
+| signoff/ | the sign-off configurations (`tsuba.toml` for every row, `core.toml` for the drawn core), the copy of the locked limits, and the pending list |
 | tests/ | own tests (pytest), test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes and the design review table |
 
