@@ -226,6 +226,17 @@ Whole-circuit frame read a stopped transient as failed
    failed after reading 64 of 64 at both signs. It now uses the stop condition's level. Shown by
    ``signoff sim signoff/tsuba.toml whole --corner tt --samples 0``.
 
+Windows that switch within one step at ss_cold
+   In the clean-clone sign-off run, 4 of the first 7 offset samples at ss_cold gave no figure: a
+   verifying window, before or after the calibration, switched three times within one 21.3 uV
+   step (22.9 uV at 1.8 V scales with vdd). The same happened at ff_hot in one of three drift
+   samples before the drift stopped reading a trip point after its hold. The decisions there
+   depend on the one before by about one step, which is the latch's own memory rather than the
+   solver's, since reltol 1e-4 left the same one-step blur at tt. Where the windows read, the
+   offset after calibration is 3.5 to 91.1 uV at tt and 84 to 179 uV at ss_cold, so the loop
+   itself meets the row. The next lever is in the latch (a stronger reset of the stack and
+   integration nodes) rather than a coarser staircase, which would only hide it.
+
 Drawn core
 ----------
 
@@ -295,28 +306,25 @@ Decision memory on the extracted core
 CI cost and budget
 ------------------
 
-The plan budgeted 32,000 simulated clock cycles of the top at an estimated 0.2 s a cycle. The
-first full ``signoff run signoff/tsuba.toml`` on this 8-core machine measured, with 8 runs at a
-time:
+The first cut's sign-off run took 57 minutes on 8 cores (291 CPU-minutes for the whole
+``.ci/run``) at ngspice's default tolerances. The second step's run in a clean clone, on this
+8-core machine while up to two other simulations ran beside it, measured (wall time a run, which
+on a loaded machine is above its CPU time):
 
-=====================  ======  =============  =======================  ===============
-bench                  runs    cycles a run   wall time a run          CPU a cycle
-=====================  ======  =============  =======================  ===============
-whole (cosimulation)   8       about 520      480 to 560 s             about 1.0 s
-conversion             2       about 1,510    about 1,500 s            about 1.0 s
-offset                 32      545            about 400 s              about 0.75 s
-drift                  3       about 650      about 950 s              (hold, see above)
-calrange               1       about 430      175 s                    about 0.4 s
-supply                 1       72             43 s                     about 0.6 s
-=====================  ======  =============  =======================  ===============
+=====================  ======  ===============  ==================  =====================
+bench                  runs    decisions a run  wall time a run    tolerance
+=====================  ======  ===============  ==================  =====================
+offset                 32      306              17 to 20 min        trtol=1
+calrange               4       306              about 17 min        trtol=1
+whole (cosimulation)   8       about 500        23 to 32 min        ngspice's own (trtol=1)
+conversion             2       about 1,500      about 40 min        ngspice's own (trtol=1)
+drift                  3       72 and a hold    8 min (4 alone)     trtol=1
+=====================  ======  ===============  ==================  =====================
 
-That is about 33,000 cycles, near the plan's count, but at 0.75 to 1 s a cycle rather than 0.2 s:
-the top holds about 270 MOSFETs, and ngspice lowers trtol to 1 wherever an XSPICE device is
-present. The whole spec check took 55 minutes and the fault check 1 minute, so the sign-off run
-took 57 minutes against the aim of 30 for the whole CI. On 2 cores the same run would take
-about 4 hours. The run schedules the benches in the order of the specification's rows, so the
-two conversion runs, the longest, start only after the offset, noise, decision, drift and whole
-runs, and run alone at the end. A whole ``.ci/run`` in a clean clone then took 50 minutes of
-wall time and 291 CPU-minutes. Bringing CI near 30 minutes needs a cheaper cycle
-(fewer devices in ``pulse_gen``, a verified looser trtol) or fewer offset cycles; this is listed
-as ``ci_time`` in ``signoff/pending``.
+At about 0.8 ms of CPU a time point, the offset bench's 77,000 points make 10 to 14 CPU-minutes a
+run, so the 32 offset runs alone take about 400 CPU-minutes, and the whole CI about 600, or 75 to
+100 minutes on 8 cores. That is over the aim of 30 minutes and the budget of 60, so ``ci_time``
+stays in ``signoff/pending``. The levers the plan names are used: no clocked preset, trip points by
+successive approximation, controls from sources, and the cheapest setting that passed the solver
+study. The next levers are fewer devices in the control buffers of ``cal_pump`` and
+``pulse_gen``, and a cheaper cycle for the whole-circuit benches.
