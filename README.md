@@ -33,30 +33,30 @@ and its decision-time row in `signoff/core.toml`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by
-`signoff run signoff/tsuba.toml` on 2026-12-20 at the corners and mismatch samples that each row
-names. Noise is a .noise estimate, as ngspice's devices are silent in transient.
+The figures below are from the schematic, except the core's own row, which is from its extracted
+layout. The whole-circuit, offset and core rows come from one `signoff run` in a clean clone on
+2026-12-21 (`signoff/tsuba.toml` and `signoff/core.toml`), and the others from `signoff sim` of
+the same benches at the corners and samples that each row names; the offset rows at ss_hot and
+ff_hot had not finished when this table was written. Noise is a .noise estimate, as ngspice's
+devices are silent in transient.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 75.6 to 78.1% (tt, 2 samples, both signs) | met |
+| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 76.95 to 78.91% (tt, 2 samples) | met |
 | whole_circuit | at least 62 of 64 at +/-2 mV | 64 of 64 at every corner, 2 samples, both signs | met |
-| noise | at most 500 uV | 347 uV (ff_hot); 282 uV at tt | met |
-| decision_time | at most 4 ns | 1.68 ns (ss_hot); 1.09 ns at tt | met, schematic |
-| pair_saturation | at least 0 mV | 356 mV (ss_cold) | met |
-| supply_current | at most 200 uA | 124.6 uA (tt, calibration); 105.3 uA in measurement | met |
-| offset_after_cal | at most 250 uV | 832 uV (ss_hot, 8 samples) | missed, pending |
-| offset_before_cal | reported | up to 4.4 mV (ss_cold, 8 samples) | reported |
-| hold_drift | at most 20 uV | 10 uV in 1 of 3 samples (ff_hot); the other 2 end calibration over 1 mV off | not measured, pending |
-| powerdown_current (stretch) | at most 100 nA | 1072 nA (ff_hot, 85 C) | missed, stretch |
+| offset_after_cal | at most 250 uV | 3.5 to 91.1 uV at tt (8 samples), 84 to 179 uV at ss_cold where read; 4 of the first 7 ss_cold samples give no figure (decision memory, see the notes) | pending |
+| offset_before_cal (stretch) | reported | 0.47 to 4.0 mV at tt (8 samples) | reported |
+| hold_drift | at most 20 uV | 0.03 to 0.41 uV (ff_hot, 3 samples, `signoff sim ... drift`) | met |
+| decision_time | at most 4 ns | schematic: 1.75 ns (ss_hot), 1.14 ns at tt; extracted core alone: 3.40 ns (ss_hot), 2.16 ns at tt | met |
+| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 348 uV (ff_hot), 282 uV at tt; 356 mV (ss_cold); 125.8 uA (tt, calibration), 106.6 uA in measurement | met |
+| powerdown_current (stretch) | at most 100 nA | 1072 nA (ff_hot, 85 C); 28 to 164 nA at the other corners | missed, stretch |
+| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 51 uV (ss_cold), 415 uV (ss_hot), 4968 uV (ff_hot) from 17.7 to 20.8 mV; no figure at tt (`signoff sim ... calrange`) | missed, pending |
 | resolution, model_pump_step | 8 uV, 15% | model not built | pending |
 | logic_bench, logic_reset, flow rows | 0 | not built | pending |
-| cal_range (project) | at most 250 uV | 1234 uV from an 18.7 mV start (tt) | missed, pending |
 
-The preamp holds a gain of 8.3 at tt and 9.3 at ss_cold with a load drop of 0.29 to 0.31 V, and
-the injected noise of the whole-circuit benches (the same estimate as the noise row) is 275 to
-278 uV at tt. The open items and their reasons are in `signoff/pending`, and the failures met on
-the way are in `doc/design_notes.rst`.
+The drawn core passes DRC (KLayout and Magic), LVS and `decision_time_core` at every corner in
+`signoff/core.toml`. The open items and their reasons are in `signoff/pending`, and the failures
+met on the way are in `doc/design_notes.rst`.
 
 ## Getting started
 
