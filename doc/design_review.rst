@@ -195,11 +195,11 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - A single pump with alpha 0.0025 reaches about 16 mV at tt in 256 decisions, and the range
        bench started beyond the range and pumped back towards vmid, the easy direction.
      - Serious
-     - A coarse pump sized to reach 20 mV in FIRST_CAL - FINE_LAST decisions from preset, and a
-       range bench that starts from preset with an offset of over 20 mV built into the preamp
-       loads.
+     - A coarse pump sized to reach 20 mV in FIRST_CAL - FINE_LAST decisions from preset (not in
+       the analog top yet), and a range bench that starts from preset with an offset of about
+       20 mV built into the preamp loads.
      - ``calrange`` bench with the ``cal_range`` and ``cal_range_start`` project rows at every
-       corner.
+       corner, both missed with the single pump and listed in ``signoff/pending``.
    * - W4
      - dec feeds the sequencer's xor, adder and state logic directly; with a 4 ns input delay the
        worst setup slack was -3.89 ns at the slow corner.
@@ -217,10 +217,8 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
        delta), which with noise leaves 0.46 sigma_n at a 12 mV offset, 280 to 330 uV at three
        sigma with the dither.
      - Serious
-     - The fine pump moves a differential charge that does not depend on the storage difference
-       to first order, so f stays small (see ``cells/cal_pump.sp``).
-     - The fine pump's step tables from ``benches/pump.sp``; the model's noisy residual row is not
-       built yet (``S1_noisy_calibration``).
+     - A fine pump that moves a fixed charge, so f stays small. It is not in the analog top yet.
+     - Not covered yet: ``fine_pump`` and ``S1_noisy_calibration`` in ``signoff/pending``.
    * - W7
      - The offset rows need 32 transients of at least 256 cycles; at a tight tolerance that is
        about 260 CPU-minutes before the whole-circuit benches.
@@ -254,7 +252,6 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - The single-step budgets were left after the pump split: 20 mV in 192 coarse decisions
        needs alpha near 0.0047 at tt and a fine-to-coarse ratio of at least 11 at ss_cold.
      - Minor
-     - ``cells/cal_pump.sp`` states alpha or the charge of each pump and their ratio beside the
+     - The coarse and fine pumps state alpha or the charge of each and their ratio beside the
        devices.
-     - ``benches/pump.sp`` step tables at every corner; the model's tables are not built yet
-       (``model``).
+     - Not covered yet: ``fine_pump`` and ``model`` in ``signoff/pending``.
