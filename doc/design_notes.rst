@@ -227,8 +227,8 @@ Whole-circuit frame read a stopped transient as failed
    ``signoff sim signoff/tsuba.toml whole --corner tt --samples 0``.
 
 Windows that switch within one step at ss_cold
-   In the clean-clone sign-off run, 4 of the first 7 offset samples at ss_cold gave no figure: a
-   verifying window, before or after the calibration, switched three times within one 21.3 uV
+   In the clean-clone sign-off run, 4 of 8 offset samples at ss_cold gave no figure (1 of 8 at
+   ss_hot and at ff_hot): a verifying window, before or after calibration, switched three times within one 21.3 uV
    step (22.9 uV at 1.8 V scales with vdd). The same happened at ff_hot in one of three drift
    samples before the drift stopped reading a trip point after its hold. The decisions there
    depend on the one before by about one step, which is the latch's own memory rather than the
