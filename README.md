@@ -41,7 +41,7 @@ devices are silent in transient.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 76.95 to 78.91% (tt, 2 samples) | met |
+| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 76.95 and 78.91% at +200 uV (tt, 2 samples); the -200 uV conversions had not finished when the loaded run's 60-minute time-out stopped them, so the time-out is now 120 minutes | not measured in this run |
 | whole_circuit | at least 62 of 64 at +/-2 mV | 64 of 64 at every corner, 2 samples, both signs | met |
 | offset_after_cal | at most 250 uV | 3.5 to 91.1 uV at tt (8 samples), 2.8 to 179 uV at ss_cold, 6.0 to 213.9 uV at ss_hot and 9.3 to 91.3 uV at ff_hot where read; 4 of 8 at ss_cold, 1 of 8 at ss_hot and 1 of 8 at ff_hot give no figure (decision memory, see the notes) | pending |
 | offset_before_cal (stretch) | reported | 0.47 to 4.0 mV at tt (8 samples) | reported |
