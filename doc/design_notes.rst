@@ -317,14 +317,16 @@ bench                  runs    decisions a run  wall time a run    tolerance
 offset                 32      306              17 to 20 min        trtol=1
 calrange               4       306              about 17 min        trtol=1
 whole (cosimulation)   8       about 500        23 to 32 min        ngspice's own (trtol=1)
-conversion             2       about 1,500      about 40 min        ngspice's own (trtol=1)
+conversion             2       about 1,500      over 60 min         ngspice's own (trtol=1)
 drift                  3       72 and a hold    8 min (4 alone)     trtol=1
 =====================  ======  ===============  ==================  =====================
 
 At about 0.8 ms of CPU a time point, the offset bench's 77,000 points make 10 to 14 CPU-minutes a
 run, so the 32 offset runs alone take about 400 CPU-minutes, and the whole CI about 600, or 75 to
 100 minutes on 8 cores. That is over the aim of 30 minutes and the budget of 60, so ``ci_time``
-stays in ``signoff/pending``. The levers the plan names are used: no clocked preset, trip points by
+stays in ``signoff/pending``. The whole ``.ci/run`` took 139 minutes of wall time and 693 CPU-minutes,
+and both conversion runs hit their 60-minute time-out before their second conversion, so that
+time-out is now 120 minutes. The levers the plan names are used: no clocked preset, trip points by
 successive approximation, controls from sources, and the cheapest setting that passed the solver
 study. The next levers are fewer devices in the control buffers of ``cal_pump`` and
 ``pulse_gen``, and a cheaper cycle for the whole-circuit benches.
