@@ -1,9 +1,8 @@
-* cal_pump: calibration storage with reference-level charge pumps
-.subckt cal_pump vcal_p vcal_n chg_hi_p chg_lo_p chg_hi_n chg_lo_n share preset en vdd vss
+* cal_pump: calibration storage with coarse ratio pumps and fine fixed-charge pumps
+.subckt cal_pump vcal_p vcal_n chg_hi_p chg_lo_p chg_hi_n chg_lo_n share fine_up fine_dn preset en vdd vss
 
 * control inverters
-* minimum nfets; pfets at twice the width so that both switch gates move together
-XIA1 en_b en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA1 en_b en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfets, pfets twice as wide so both switch gates move together
 XIA2 en_b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIA3 en_t en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIA4 en_t en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -38,25 +37,31 @@ XIG2 lo_n_b chg_lo_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=
 XIG3 lo_n_t lo_n_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIG4 lo_n_t lo_n_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+XIH1 up_b fine_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIH2 up_b fine_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIH3 up_t up_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIH4 up_t up_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+XIJ1 dn_b fine_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIJ2 dn_b fine_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIJ3 dn_t dn_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIJ4 dn_t dn_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * reference divider
 * vhi, vmid and vlo at 0.72, 0.60 and 0.48 of vdd, 225 kOhm for 8 uA
-* header (3.7 kOhm) and footer (2.0 kOhm) are counted in the top and bottom segments
-XMH top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3.7 kOhm, counted in the top segment
 XR1 top vhi vss sky130_fd_pr__res_high_po_0p35 l=58.67
 XR2 vhi vmid vss sky130_fd_pr__res_high_po_0p35 l=26.17
 XR3 vmid vlo vss sky130_fd_pr__res_high_po_0p35 l=26.17
 XR4 vlo bottom vss sky130_fd_pr__res_high_po_0p35 l=105.6
-XMF bottom en_t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* 200 fF holds vhi and vlo within a few mV while a pump capacitor charges
-XCH vhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMF bottom en_t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.0 kOhm, counted in the bottom segment
+XCH vhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds vhi within a few mV while a coarse pump charges
 XCL vlo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * preset driver
-* the divider scaled by 8 at vmid, so that the preset level tracks vmid at every corner
-* switches as 8 copies of the divider's own, since a wider device has another threshold
-* 64 uA while preset is high
-XMPP preset_top preset_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The divider scaled by 8 at vmid, so the preset level tracks vmid at every corner. It draws
+* 64 uA while preset is high.
+XMPP preset_top preset_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 copies of the divider's own switch, a wider device has another threshold
 XRP1 preset_top preset_upper vss sky130_fd_pr__res_high_po_0p35 l=4.455
 XRP2 preset_upper vmid vss sky130_fd_pr__res_high_po_0p35 l=4.455
 XRP3 vmid preset_lower1 vss sky130_fd_pr__res_high_po_0p35 l=4.603
@@ -64,37 +69,79 @@ XRP4 preset_lower1 preset_lower2 vss sky130_fd_pr__res_high_po_0p35 l=4.603
 XRP5 preset_lower2 preset_bottom vss sky130_fd_pr__res_high_po_0p35 l=4.603
 XMPN preset_bottom preset_t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Every switch is one lvt transmission gate, because standard devices do not pass
-* mid-rail at 1.62 V and -40 C. Off devices sit near Vgs = -1 V, so junction leakage
-* dominates and a stack or a longer channel would not cut it; either would add
-* channel charge, which the share switch dumps on the storage every decision.
+* fine pump bias
+XMB ref_top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the divider's switch
+XRB ref_top nbias vss sky130_fd_pr__res_high_po_0p35 l=520 $ 2 uA at tt
+XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four tail widths
+XNTA tail_a nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 uA a pair
+XNTB tail_b nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* common-mode sense
+* The fine pump has no pull towards a reference, so any difference between its source and
+* sink charges would walk the common mode of the storage away over a conversion. One pair for
+* each storage node compares it with vmid. The two outputs add, so a storage difference cancels
+* and only the common mode moves the fine currents: the sinks follow cm_hi and the sources
+* cm_lo, which pulls the common mode back to vmid while the fine pump runs.
+XCA1 cm_hi vcal_p tail_a vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, for about 0.15 V of overdrive and a pair linear over the calibration range; lvt for tail headroom at ss_cold
+XCA2 cm_lo vmid tail_a vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCB1 cm_hi vcal_n tail_b vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCB2 cm_lo vmid tail_b vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL cm_lo cm_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2.55 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 $ 6 source widths, 0.08 uA a source; lvt keeps the pair drains above their tails at ss_cold
+XPH cm_hi cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2.55 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
+XPT nsnk cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.78 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ 0.15 uA, so a sink carries 0.93 of a source's current, which balances their charges at vmid
+XNS nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two sink widths, for a faster bias line
+XDL cm_lo vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the bias lines against the kick of each fine pulse
+XDS nsnk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Every device on the storage is long and stacked, for low leakage. The switches are lvt
+* transmission gates, because standard devices do not pass mid-rail at 1.62 V and -40 C.
 
 * p side
-* 2.0 pF storage
-XCP vcal_p vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* preset switch at W=1, L=0.5, 10 to 30 kOhm, settles the storage well within 128 cycles
-XSP1 vcal_p preset_t vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP2 vcal_p preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pump capacitor of 2.6 fF plus about 2.3 fF of switch junctions and overlaps, alpha 0.0025
-XXP pump_p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-* charge and share switches at minimum size for the least junction and channel charge
-XHP1 pump_p hi_p_t vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCP vcal_p vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
+
+XSP1 vcal_p preset_t preset_mid_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, 20 to 60 kOhm, settle the storage well within 128 cycles
+XSP2 vcal_p preset_b preset_mid_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP3 preset_mid_p preset_t vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP4 preset_mid_p preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* coarse pump: charge to vhi or vlo, then share with the storage
+XXP pump_p vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11 fF and 3 fF of switches; alpha 0.0053 at tt, 0.0029 to 0.0057 over the corners as the share settles
+XHP1 pump_p hi_p_t vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, for the least junction charge on the pump
 XHP2 pump_p hi_p_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLP1 pump_p lo_p_t vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLP2 pump_p lo_p_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP1 vcal_p share_t pump_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP2 vcal_p share_b pump_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP1 vcal_p share_t share_mid_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series; narrow for the least channel charge on the storage
+XTP2 vcal_p share_b share_mid_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP3 share_mid_p share_t pump_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP4 share_mid_p share_b pump_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Fine pump: a current source and a sink whose source ends are the local inverters' outputs.
+* Each idles with its source at the opposite rail, so the long device is off, and no node on
+* the storage is reset to a reference: the charge does not depend on vcal. Do not insert a
+* switch between the inverter and the long device. Its gate kick lands on the floating node
+* between them and then flows into the storage.
+XFSP vcal_p cm_lo up_t vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.08 uA for the 1.5 ns pulse, 0.12 fC at tt (0.06 to 0.18 over the corners), 19 times below a coarse step
+XFKP vcal_p nsnk dn_b vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * n side, as the p side
 XCN vcal_n vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XSN1 vcal_n preset_t vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN2 vcal_n preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XXN pump_n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+XSN1 vcal_n preset_t preset_mid_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN2 vcal_n preset_b preset_mid_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN3 preset_mid_n preset_t vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN4 preset_mid_n preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XXN pump_n vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XHN1 pump_n hi_n_t vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHN2 pump_n hi_n_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLN1 pump_n lo_n_t vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLN2 pump_n lo_n_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN1 vcal_n share_t pump_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN2 vcal_n share_b pump_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN1 vcal_n share_t share_mid_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN2 vcal_n share_b share_mid_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN3 share_mid_n share_t pump_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN4 share_mid_n share_b pump_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XFSN vcal_n cm_lo dn_t vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFKN vcal_n nsnk up_b vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cal_pump

@@ -11,8 +11,8 @@ Xtap tap_a tap_b out_p out_n cal chop vdd vss tap_network
 Xbias ibias en pre_p pre_n pair_tail vdd vss preamp_bias
 Xcore out_p out_n pre_p pre_n pair_tail vcal_p vcal_n clk_int clk_b regen_p regen_n vdd vss core
 Xlatch_out clk regen_p regen_n clk_int clk_b dec ready vdd vss latch_out
-Xpump vcal_p vcal_n chg_hi_p chg_lo_p chg_hi_n chg_lo_n share preset en vdd vss cal_pump
-Xpulse clk dec ready pump_en en chg_hi_p chg_lo_p chg_hi_n chg_lo_n share vdd vss pulse_gen
+Xpump vcal_p vcal_n chg_hi_p chg_lo_p chg_hi_n chg_lo_n share fine_up fine_dn preset en vdd vss cal_pump
+Xpulse clk dec ready pump_en fine en chg_hi_p chg_lo_p chg_hi_n chg_lo_n share fine_up fine_dn vdd vss pulse_gen
 
 * wire load estimates, 0.1 fF/um of metal 1-2
 * taps to the core run about 40 um
@@ -40,6 +40,8 @@ Cw_chg_lo_p chg_lo_p vss 3f
 Cw_chg_hi_n chg_hi_n vss 3f
 Cw_chg_lo_n chg_lo_n vss 3f
 Cw_share share vss 3f
+Cw_fine_up fine_up vss 3f
+Cw_fine_dn fine_dn vss 3f
 * clock spine to the latch and the pulse generator, about 60 um
 Cw_clk clk vss 6f
 .ends tsuba
