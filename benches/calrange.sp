@@ -1,21 +1,21 @@
-* calibration range: an offset built into the preamp loads, then the offset schedule from preset
+* calibration range: an offset built into the preamp input pair, then the offset schedule from preset
 .param powered=0
 .param step0=16m
 .include benches/offset_frame.sp
 
-.options trtol=1
+.options trtol=1 klu
 
 .control
-* Opposite threshold shifts on the two sides' triode loads put an offset of over 20 mV into the
-* preamp. Every load finger moves, because one finger alone cannot unbalance the side that far.
-alter @m.xdut.xbias.xlp1.msky130_fd_pr__pfet_01v8_lvt[delvto]=0.13
-alter @m.xdut.xbias.xlp2.msky130_fd_pr__pfet_01v8_lvt[delvto]=0.13
-alter @m.xdut.xbias.xlp3.msky130_fd_pr__pfet_01v8_lvt[delvto]=0.13
-alter @m.xdut.xbias.xlp4.msky130_fd_pr__pfet_01v8_lvt[delvto]=0.13
-alter @m.xdut.xbias.xln1.msky130_fd_pr__pfet_01v8_lvt[delvto]=-0.13
-alter @m.xdut.xbias.xln2.msky130_fd_pr__pfet_01v8_lvt[delvto]=-0.13
-alter @m.xdut.xbias.xln3.msky130_fd_pr__pfet_01v8_lvt[delvto]=-0.13
-alter @m.xdut.xbias.xln4.msky130_fd_pr__pfet_01v8_lvt[delvto]=-0.13
+* Opposite threshold shifts of 10.25 mV on the two halves of the preamp's input pair put 20.5 mV
+* of offset at the input at every corner, which is what the range is stated for.
+alter @m.xdut.xcore.xip1.msky130_fd_pr__nfet_01v8_lvt[delvto]=0.01025
+alter @m.xdut.xcore.xip2.msky130_fd_pr__nfet_01v8_lvt[delvto]=0.01025
+alter @m.xdut.xcore.xip3.msky130_fd_pr__nfet_01v8_lvt[delvto]=0.01025
+alter @m.xdut.xcore.xip4.msky130_fd_pr__nfet_01v8_lvt[delvto]=0.01025
+alter @m.xdut.xcore.xin1.msky130_fd_pr__nfet_01v8_lvt[delvto]=-0.01025
+alter @m.xdut.xcore.xin2.msky130_fd_pr__nfet_01v8_lvt[delvto]=-0.01025
+alter @m.xdut.xcore.xin3.msky130_fd_pr__nfet_01v8_lvt[delvto]=-0.01025
+alter @m.xdut.xcore.xin4.msky130_fd_pr__nfet_01v8_lvt[delvto]=-0.01025
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
 tran 0.5n 4560n
 rusage time tranpoints

@@ -3,7 +3,7 @@
 .param step0=8m
 .include benches/offset_frame.sp
 
-.options trtol=1
+.options trtol=1 klu
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
