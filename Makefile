@@ -12,9 +12,10 @@ RTL := rtl/sequencer.sv rtl/tsuba_cosim.sv
 BENCH_RTL := benches/scan_tester.sv benches/bench_cosim.sv
 
 # The whole-circuit benches preset for 16 cycles (the driver charges the storage in about 5) and
-# calibrate 128 after it, the last 32 of them fine, to halve their cost.
+# calibrate 64 after it, the last 16 of them fine, which is a quarter of their cost. The 48 coarse
+# decisions reach about 7 mV at ss_cold, against 0.5 to 4 mV of offset over the 8 samples at tt.
 # The offset bench keeps the full 128 and 256 with 64 fine, which the offset rows are stated for.
-SHORT_START := -GPRESET_CYCLES=16 -GFIRST_CAL=128 -GFINE_LAST=32
+SHORT_START := -GPRESET_CYCLES=16 -GFIRST_CAL=64 -GFINE_LAST=16
 
 # vlnggen names its library after the first .v argument, so each one gets a folder and a rename
 define vlnggen
