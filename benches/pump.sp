@@ -85,14 +85,12 @@ Sforce_n vcal_n level_n force 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e16
 
 * device under test
-Xgen clk dec ready pump_en fine en chg_hi_p chg_lo_p chg_hi_n chg_lo_n share fine_up fine_dn vdd_gen vss pulse_gen
-Xpump vcal_p vcal_n chg_hi_p chg_lo_p chg_hi_n chg_lo_n share fine_up fine_dn preset en vdd_pump vss cal_pump
+Xgen clk dec ready pump_en fine en chg_up_b chg_dn_b share fine_up fine_dn vdd_gen vss pulse_gen
+Xpump vcal_p vcal_n chg_up_b chg_dn_b share fine_up fine_dn preset en vdd_pump vss cal_pump
 
 * estimated wire loads between the cells, and the latch's calibration gates with their wires
-Cwire_hp chg_hi_p 0 3f
-Cwire_lp chg_lo_p 0 3f
-Cwire_hn chg_hi_n 0 3f
-Cwire_ln chg_lo_n 0 3f
+Cwire_cu chg_up_b 0 4f
+Cwire_cd chg_dn_b 0 4f
 Cwire_sh share 0 3f
 Cwire_up fine_up 0 3f
 Cwire_dn fine_dn 0 3f
@@ -102,7 +100,7 @@ Cgate_n vcal_n 0 10f
 .ic v(vcal_p)=0 v(vcal_n)=0
 
 .control
-save v(vcal_p) v(vcal_n) v(clk) v(share) v(chg_hi_p) v(fine_up) v(fine_dn) v(xpump.vmid)
+save v(vcal_p) v(vcal_n) v(clk) v(share) v(xpump.chg_up) v(xpump.chg_dn) v(fine_up) v(fine_dn) v(xpump.vmid)
 save i(vsupply_gen) i(vsupply_pump)
 tran 100p 5510n
 
@@ -204,7 +202,9 @@ foreach t_on 4926e-9 5066e-9 5206e-9 5346e-9
   let index = index + 1
 end
 meas tran m_idle_share max v(share) from=4932n to=5500n
-meas tran m_idle_charge max v(chg_hi_p) from=4932n to=5500n
+meas tran m_idle_up_charge max v(xpump.chg_up) from=4932n to=5500n
+meas tran m_idle_dn_charge max v(xpump.chg_dn) from=4932n to=5500n
+let m_idle_charge = (m_idle_up_charge + m_idle_dn_charge + abs(m_idle_up_charge - m_idle_dn_charge))/2
 meas tran m_idle_up max v(fine_up) from=4932n to=5500n
 meas tran m_idle_dn max v(fine_dn) from=4932n to=5500n
 let idle_coarse = (m_idle_share + m_idle_charge + abs(m_idle_share - m_idle_charge))/2
@@ -239,8 +239,8 @@ let half = vdd/2
 let m_share_off = -1
 let m_up_off = -1
 meas tran m_fall when v(clk)=$&half fall=1 td=1800n
-meas tran m_chg_on when v(chg_hi_p)=$&half rise=1 td=$&m_fall
-meas tran m_chg_off when v(chg_hi_p)=$&half fall=1 td=$&m_fall
+meas tran m_chg_on when v(xpump.chg_up)=$&half rise=1 td=$&m_fall
+meas tran m_chg_off when v(xpump.chg_up)=$&half fall=1 td=$&m_fall
 meas tran m_share_on when v(share)=$&half rise=1 td=$&m_fall
 meas tran m_share_off when v(share)=$&half fall=1 td=$&m_fall
 if m_share_off gt 0

@@ -1,41 +1,25 @@
 * cal_pump: calibration storage with coarse ratio pumps and fine fixed-charge pumps
-.subckt cal_pump vcal_p vcal_n chg_hi_p chg_lo_p chg_hi_n chg_lo_n share fine_up fine_dn preset en vdd vss
+.subckt cal_pump vcal_p vcal_n chg_up_b chg_dn_b share fine_up fine_dn preset en vdd vss
 
 * control inverters
-XIA1 en_b en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfets, pfets twice as wide so both switch gates move together
+* en, preset and the active-low charge lines drive one polarity of their switches directly, and
+* one inverter makes the other. share and the fine lines keep two inverters each, because the
+* charge that the storage-side share switches and the fine pump's long devices inject depends on
+* the edge order and rate at their gates and source ends.
+XIA1 en_b en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfets, pfets twice as wide for matched edges
 XIA2 en_b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIA3 en_t en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIA4 en_t en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 XIB1 preset_b preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIB2 preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIB3 preset_t preset_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIB4 preset_t preset_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 XIC1 share_b share vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIC2 share_b share vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIC3 share_t share_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIC4 share_t share_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-XID1 hi_p_b chg_hi_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XID2 hi_p_b chg_hi_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XID3 hi_p_t hi_p_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XID4 hi_p_t hi_p_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-XIE1 lo_p_b chg_lo_p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIE2 lo_p_b chg_lo_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIE3 lo_p_t lo_p_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIE4 lo_p_t lo_p_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-XIF1 hi_n_b chg_hi_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIF2 hi_n_b chg_hi_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIF3 hi_n_t hi_n_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIF4 hi_n_t hi_n_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-XIG1 lo_n_b chg_lo_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIG2 lo_n_b chg_lo_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIG3 lo_n_t lo_n_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIG4 lo_n_t lo_n_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XID1 chg_up chg_up_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID2 chg_up chg_up_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIE1 chg_dn chg_dn_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIE2 chg_dn chg_dn_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 XIH1 up_b fine_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIH2 up_b fine_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -54,7 +38,7 @@ XR1 top vhi vss sky130_fd_pr__res_high_po_0p35 l=58.67
 XR2 vhi vmid vss sky130_fd_pr__res_high_po_0p35 l=26.17
 XR3 vmid vlo vss sky130_fd_pr__res_high_po_0p35 l=26.17
 XR4 vlo bottom vss sky130_fd_pr__res_high_po_0p35 l=105.6
-XMF bottom en_t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.0 kOhm, counted in the bottom segment
+XMF bottom en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.0 kOhm, counted in the bottom segment
 XCH vhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds vhi within a few mV while a coarse pump charges
 XCL vlo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -67,7 +51,7 @@ XRP2 preset_upper vmid vss sky130_fd_pr__res_high_po_0p35 l=4.455
 XRP3 vmid preset_lower1 vss sky130_fd_pr__res_high_po_0p35 l=4.603
 XRP4 preset_lower1 preset_lower2 vss sky130_fd_pr__res_high_po_0p35 l=4.603
 XRP5 preset_lower2 preset_bottom vss sky130_fd_pr__res_high_po_0p35 l=4.603
-XMPN preset_bottom preset_t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPN preset_bottom preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fine pump bias
 XMB ref_top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the divider's switch
@@ -99,17 +83,17 @@ XDS nsnk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * p side
 XCP vcal_p vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
 
-XSP1 vcal_p preset_t preset_mid_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, 20 to 60 kOhm, settle the storage well within 128 cycles
+XSP1 vcal_p preset preset_mid_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, 20 to 60 kOhm, settle the storage well within 128 cycles
 XSP2 vcal_p preset_b preset_mid_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP3 preset_mid_p preset_t vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP3 preset_mid_p preset vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP4 preset_mid_p preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * coarse pump: charge to vhi or vlo, then share with the storage
 XXP pump_p vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11 fF and 3 fF of switches; alpha 0.0053 at tt, 0.0029 to 0.0057 over the corners as the share settles
-XHP1 pump_p hi_p_t vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, for the least junction charge on the pump
-XHP2 pump_p hi_p_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLP1 pump_p lo_p_t vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLP2 pump_p lo_p_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHP1 pump_p chg_up vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, for the least junction charge on the pump
+XHP2 pump_p chg_up_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP1 pump_p chg_dn vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP2 pump_p chg_dn_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP1 vcal_p share_t share_mid_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series; narrow for the least channel charge on the storage
 XTP2 vcal_p share_b share_mid_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP3 share_mid_p share_t pump_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -126,16 +110,16 @@ XFKP vcal_p nsnk dn_b vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218
 * n side, as the p side
 XCN vcal_n vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-XSN1 vcal_n preset_t preset_mid_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN1 vcal_n preset preset_mid_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN2 vcal_n preset_b preset_mid_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN3 preset_mid_n preset_t vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN3 preset_mid_n preset vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN4 preset_mid_n preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XXN pump_n vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XHN1 pump_n hi_n_t vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHN2 pump_n hi_n_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN1 pump_n lo_n_t vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN2 pump_n lo_n_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHN1 pump_n chg_dn vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHN2 pump_n chg_dn_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLN1 pump_n chg_up vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLN2 pump_n chg_up_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTN1 vcal_n share_t share_mid_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTN2 vcal_n share_b share_mid_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTN3 share_mid_n share_t pump_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

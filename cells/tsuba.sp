@@ -11,8 +11,8 @@ Xtap tap_a tap_b out_p out_n cal chop vdd vss tap_network
 Xbias ibias en pre_p pre_n pair_tail vdd vss preamp_bias
 Xcore out_p out_n pre_p pre_n pair_tail vcal_p vcal_n clk_int clk_b regen_p regen_n vdd vss core
 Xlatch_out clk regen_p regen_n clk_int clk_b dec ready vdd vss latch_out
-Xpump vcal_p vcal_n chg_hi_p chg_lo_p chg_hi_n chg_lo_n share fine_up fine_dn preset en vdd vss cal_pump
-Xpulse clk dec ready pump_en fine en chg_hi_p chg_lo_p chg_hi_n chg_lo_n share fine_up fine_dn vdd vss pulse_gen
+Xpump vcal_p vcal_n chg_up_b chg_dn_b share fine_up fine_dn preset en vdd vss cal_pump
+Xpulse clk dec ready pump_en fine en chg_up_b chg_dn_b share fine_up fine_dn vdd vss pulse_gen
 
 * wire load estimates, 0.1 fF/um of metal 1-2
 * taps to the core run about 40 um
@@ -34,11 +34,9 @@ Cw_vcal_n vcal_n vss 3f
 * decision and ready to the pulse generator, about 20 um
 Cw_dec dec vss 2f
 Cw_ready ready vss 2f
-* pump controls, about 30 um
-Cw_chg_hi_p chg_hi_p vss 3f
-Cw_chg_lo_p chg_lo_p vss 3f
-Cw_chg_hi_n chg_hi_n vss 3f
-Cw_chg_lo_n chg_lo_n vss 3f
+* pump controls, about 30 um, and 10 um more where a line reaches the switches of both sides
+Cw_chg_up_b chg_up_b vss 4f
+Cw_chg_dn_b chg_dn_b vss 4f
 Cw_share share vss 3f
 Cw_fine_up fine_up vss 3f
 Cw_fine_dn fine_dn vss 3f
