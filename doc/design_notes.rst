@@ -220,6 +220,80 @@ Calibration-range offset in the preamp loads
    other. With 0.1 V the run at tt started at 15.2 mV and ended at 64 uV after 256 decisions
    (``signoff sim signoff/tsuba.toml calrange --corner tt``).
 
+Coarse and fine pump
+   The single ratio pump (alpha 0.0025) could not both reach 20 mV and leave a small residual:
+   4968 uV after 256 decisions at ff_hot. ``cal_pump`` now has a coarse ratio pump (11 fF
+   against 2 pF, alpha 0.0053 at tt and 0.0029 to 0.0057 over the corners) for the first 192
+   decisions and a fine pump that moves a fixed charge (a long source and sink fed for the
+   1.5 ns share window, 0.12 fC at tt, about 19 times below a coarse step) for the last 64 and
+   every later period. A fixed charge has no pull towards vmid, so a common-mode loop trims the
+   source and sink currents. The storage switches are stacked L=0.5 low-Vt transmission gates.
+   ``benches/pump.sp`` (reltol 1e-5) gave, at tt / ss_cold / ss_hot / ff_hot, fine steps of 9.0 /
+   7.0 / 6.4 / 19.8 uV and coarse steps of 174 / 148 / 142 / 269 uV at the input, and a range
+   after 192 coarse decisions of 28.8 / 21.9 / 23.2 / 39.8 mV. The top carries 317 MOSFETs
+   against 250 before, and the offset run at tt, nominal, gave 2.67 uV raw and 4.75 uV after
+   calibration in 782 CPU-seconds (``signoff sim signoff/tsuba.toml offset --corner tt``).
+
+Fewer devices in the pump's control path
+   Nearly all of a transient's CPU time goes into device evaluation, about 10 ms a time point
+   for the whole top, so the count of MOSFETs sets the cost of every bench. pulse_gen lost its
+   dec latch (latch_out holds dec from the decision through the low phase) and its ready latch,
+   which now shares the slave of the pump_en flop, and the four coarse charge lines became two
+   active-low lines, one for each direction. cal_pump makes only one polarity of en, preset and
+   the charge lines. pulse_gen went from 122 to 92 MOSFETs, cal_pump from 80 to 64 and the top
+   from 317 to 271. A shortened offset deck at tt (to 2500 ns) took 212 CPU-seconds against 287.
+   Two failures on the way: driving the pump switches' true gates straight from pulse_gen opened
+   the nfets before the pfets, the charge injected into the 11 fF pump capacitors changed sign,
+   and the coarse range at ss_cold fell from 21.9 to 20.7 mV. The charge lines are therefore
+   active low, so the pfets still open first. Driving the fine sources straight from pulse_gen's
+   NOR3 cut the p-side fine step from 59.5 to 43.5 uV of storage while the n side stayed at
+   60.8 uV, because the long device's channel charge splits by the edge rate at its source end.
+   share and the fine lines keep their two local inverters. The pump bench then held its steps,
+   range, preset and pulse widths within 1% at all four corners (``signoff sim`` of
+   ``benches/pump.sp``), and the offset run at tt, nominal, read 6.85 uV raw and 19.33 uV after
+   calibration (``signoff sim signoff/tsuba.toml offset --corner tt``).
+
+KLU for the transistor-only benches
+   The same offset run with ``.options klu`` gave the same figures (2.67 and 4.75 uV) and the
+   same number of time points (74,969 against 74,715) in 647 CPU-seconds against 782 with
+   Sparse, which ngspice uses here unless told. The offset, drift and calibration-range decks
+   now select KLU. The whole-circuit deck with KLU for its transient stopped at 35 ns with
+   "Timestep too small" during the supply ramp (``signoff sim signoff/tsuba.toml whole
+   --corner tt``), and the same deck on Sparse ran to its end, so the cosimulation benches stay
+   on Sparse.
+
+Calibration-range offset in the input pair
+   The load shifts built 17.7 to 20.8 mV, which moves with the corner. The bench now shifts the
+   threshold of every finger of the input pair, by +10.25 mV on one half and -10.25 mV on the
+   other, which puts 20.5 mV at the input at every corner. With the coarse and fine pump it
+   read 20.67 / 20.57 / 20.69 / 20.77 mV before and 214 / 372 / 592 / 391 uV after calibration
+   at tt / ss_cold / ss_hot / ff_hot (``signoff sim signoff/tsuba.toml calrange``), the first run of
+   this bench with the new pump.
+
+Calibration through another input impedance
+   With 20.5 mV built into the input pair, the calibration loop ended dithering about balance,
+   yet the trip point read afterwards through the taps sat 214 uV (tt) to 592 uV (ss_hot) away,
+   and the residual grows with the offset that the loop cancels. The preamp's outputs stand
+   about 170 mV apart at balance, so the latch kicks its inputs unequally. During calibration
+   the tap network held the preamp inputs with weak L=0.5 clamps and a short between them, a
+   few kOhm, and while measuring with two 550 Ohm pass switches, so the kick left a different
+   input error at the edge in each mode, and the loop cancelled the wrong one. Decks written by
+   ``signoff sim signoff/tsuba.toml calrange``, rerun with one cell changed:
+
+   ==========================================  ===========  ===========
+   calibration clamp                           tt (uV)      ss_hot (uV)
+   ==========================================  ===========  ===========
+   L=0.5 W=1 clamps and short (as drawn)       214          592
+   short widened to W=6 L=0.15                 111
+   clamps copied from the pass switches        118          11.4
+   as above, out_n clamped to tap_b            102.6
+   ==========================================  ===========  ===========
+
+   The clamps are now copies of the pass switches, with no short. The last row wires the
+   calibration exactly as the measurement, so the 100 uV left at tt comes from something that
+   only the calibration has, most likely the pump's pulses in the low phase, and is not yet
+   found.
+
 Whole-circuit frame read a stopped transient as failed
    The check that voids a run whose transient stopped before the tester finished compared
    ``finished`` with vdd / 2, while the stop condition fires at 0.5 V, so the first run with it
