@@ -39,7 +39,7 @@ Vforce force 0 pwl(0 0 {at(22)} 0 {at(22) + 100p} 2m {at(38)} 2m {at(38) + 100p}
 Vchop chop_s 0 0
 .include benches/trip_search.sp
 
-.options trtol=1 klu
+.options trtol=1
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
