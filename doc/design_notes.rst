@@ -259,8 +259,8 @@ KLU for the transistor-only benches
    Sparse, which ngspice uses here unless told. The offset and calibration-range decks now
    select KLU. The drift deck does not: the first 20 us of its run at ff_hot (sample 1, with
    its 100 us hold at a 10 ns maximum step) took 106 CPU-seconds and 13,564 points on Sparse,
-   and over 250 CPU-seconds on KLU without finishing, and the whole drift run had passed 30
-   CPU-minutes on KLU against about 4 on Sparse. The whole-circuit deck with KLU for its transient stopped at 35 ns with
+   and over 250 CPU-seconds on KLU without finishing, and three whole drift runs on KLU were
+   stopped after 30 CPU-minutes each. The whole-circuit deck with KLU for its transient stopped at 35 ns with
    "Timestep too small" during the supply ramp (``signoff sim signoff/tsuba.toml whole
    --corner tt``), and the same deck on Sparse ran to its end, so the cosimulation benches stay
    on Sparse.
