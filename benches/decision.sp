@@ -35,9 +35,10 @@ Bcal_n vcal_n 0 I = -(({vmid} - v(cal_diff) / 2) - v(vcal_n)) * (v(fast) > 0.5 ?
 Ccal_p vcal_p 0 2p
 Ccal_n vcal_n 0 2p
 
-* Successive approximation: after each decision, 2.5 ns to 3.3 ns into the cycle, the estimate
-* moves by step0 / 2^j towards the trip point (down after dec = 1).
-Vupdate update 0 pulse(0 1 2.5n 50p 50p 0.75n {period})
+* Successive approximation: after each decision, 3.6 ns to 4.4 ns into the cycle, the estimate
+* moves by step0 / 2^j towards the trip point (down after dec = 1). The drawn latch at ss reaches
+* mid-rail about 2.9 ns after the edge, so an earlier update read some decisions unresolved.
+Vupdate update 0 pulse(0 1 3.6n 50p 50p 0.75n {period})
 Bcycle cycle 0 V = floor(time / {period})
 Btrip0 0 trip0 I = v(cycle) >= 2 && v(cycle) <= 17 ? 1p * {step0} * exp(-(v(cycle) - 2) * ln(2)) * (-tanh((v(dec) - {vdd / 2}) / 0.05)) * v(update) / 0.8n : 0
 Btrip_p 0 trip_p I = v(cycle) >= 28 && v(cycle) <= 43 ? 1p * {step0} * exp(-(v(cycle) - 28) * ln(2)) * (-tanh((v(dec) - {vdd / 2}) / 0.05)) * v(update) / 0.8n : 0

@@ -32,6 +32,12 @@ XMin_p2 integ_p pre_p stack_p vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0
 XMin_n1 integ_n pre_n stack_n vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin_n2 integ_n pre_n stack_n vss sky130_fd_pr__nfet_01v8 L=1.2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* After a decision the winner's integration node hangs on its regenerating node through the
+* cross-coupled nfet and the loser's does not, so the two charged apart at reset and kicked the
+* preamp outputs by tens of mV, which ss_cold did not settle by the next edge. We short them
+* through reset. An nfet, because both nodes start from vss.
+XMeq_i integ_p clk_b integ_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=1 left 4.4 uV of memory at ss_cold, W=2 2.2 uV
+
 * integration capacitors
 XMcint_p vss integ_p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 fF, lowers the sampled kT/C noise
 XMcint_n vss integ_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

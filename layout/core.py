@@ -320,6 +320,12 @@ ROWS = [
     ("n", [island("pfet_lvt", 0.5, 0.35, units("vdd", XP_P, XP_N, XP_N, XP_P), True)]),
 ]
 
+# The integration-node equaliser (W=2) is two W=1 fingers either side of the stack equaliser, where
+# the input row already runs its clk_b gate bus and integ buses, so it adds no trunk near the latch
+# nodes. It is spliced in here so that the rows above keep the text that tests/faults patches.
+EQUALISE = island("nfet", 1, 0.15, "integ_p clk_b integ_n")
+ROWS[3][1][1:2] = [EQUALISE, ROWS[3][1][1], EQUALISE]
+
 
 def main(path):
     y, buses, nwell = 0.0, [], []
