@@ -297,6 +297,57 @@ Calibration through another input impedance
    only the calibration has, most likely the pump's pulses in the low phase, and is not yet
    found.
 
+Hold leakage with the stacked switches
+   The storage switches are now stacked L=0.5 low-Vt transmission gates, and the fine pump's
+   long source and sink also sit on the storage. At ff_hot over the row's 3 samples the storage
+   difference moved by 10.4 to 52.1 uV over the 100 us hold, a drift of 1.0 to 4.9 uV at the
+   input with k_cal of -0.095 to -0.097, against -2.3 to 4.1 uV and 0.03 to 0.41 uV with the
+   single short switches and no fine pump. The leakage grew rather than fell, so the stacked
+   switches are not what sets it. The fine pump's source and sink are the likely path, which no
+   run has isolated yet. The row (20 uV) and the design target (10 uV) are met (``signoff sim
+   signoff/tsuba.toml drift --corner ff_hot --samples 3``, with the cells of the final top).
+
+Decision memory at the slow cold corner
+   The memory bench (``benches/memory.sp``) interleaves decisions forced by 250 uV either way
+   with two successive-approximation searches, one for a decision made after a 1 and one after
+   a 0, and reads 20.4 uV between their trip points at ss_cold, nominal, with each decision
+   leaning away from the last. With the nodes written out 0.1 ns before the edge, the preamp
+   outputs after a 1 sat 208 uV below those after a 0 at the same input. After a decision the
+   winner's integration node is tied to its low regenerating node through the cross-coupled
+   nfet and the loser's is not, so at the falling edge the two integration nodes rose up to
+   0.5 V apart and kicked the preamp outputs by +65 mV and then -25 mV, of which the preamp kept
+   200 uV at the next edge. A pfet across the integration nodes changed nothing, because both
+   start at vss, where it is off. An nfet on ``clk_b`` gave 4.4 uV at W=1 and 2.2 uV at W=2,
+   which is drawn. With it, ss_cold reads 0.4 to 4.3 uV over 8 samples and tt 0.13 to 1.0 uV
+   (``signoff sim signoff/tsuba.toml memory --corner ss_cold --samples 8``).
+
+Forcing steps read as memory
+   The first memory bench held each forcing input until 4 ns before the test decision, and the
+   taps and the preamp kept about 2.5% of that step at the edge: at ss_cold 250 uV of forcing
+   read -9.0 uV and 500 uV read +3.5 uV. The forcing input now returns to the test level 1 ns
+   after its edge, and the two amplitudes read 20.4 and 19.5 uV.
+
+Memory bench solver
+   At ``trtol=1`` alone the memory bench read 11.8 uV at ss_cold, against 3.8 uV at reltol 1e-4
+   and 3.5 uV at 1e-5, so it sets ``reltol=1e-4 trtol=1``. With the equaliser, 1e-5 moves the
+   figure from 2.22 to 2.03 uV, under a tenth of the 10 uV row. The offset benches run at
+   ``trtol=1`` alone, so part of the blur in their windows may be the solver's.
+
+Decision search ahead of the drawn latch
+   With the integration equaliser drawn, ``decision_time_core`` gave no value at ss_cold and
+   ss_hot. The bench's search moved its estimate 2.5 to 3.3 ns after each edge, and the
+   extracted latch at ss reaches mid-rail about 2.9 ns after it, so some steps went the wrong
+   way and the trip point came out at 488 uV instead of 60 uV. The update now runs 3.6 to 4.4 ns
+   after the edge, and ``signoff run signoff/core.toml`` passed with 2.21, 3.16, 3.56 and 1.83 ns
+   at tt, ss_cold, ss_hot and ff_hot (against 2.16, 3.09, 3.40 and 1.79 ns before).
+
+Memory of the drawn core
+   The extracted core reads 13.7 uV of memory at ss_cold, leaning towards repeating the last
+   decision, and 14.6 uV with the equaliser. 0.1 ns before the edge its regenerating,
+   integration and stack nodes still differ by 47 uV, 0.5 mV and 5.9 mV, so its reset devices,
+   sized for the schematic, do not finish within the low phase under 17 to 30 fF of wiring.
+   Shown by the memory bench with the core's layout key in a copy of the configuration.
+
 Whole-circuit frame read a stopped transient as failed
    The check that voids a run whose transient stopped before the tester finished compared
    ``finished`` with vdd / 2, while the stop condition fires at 0.5 V, so the first run with it
@@ -379,6 +430,35 @@ Decision memory on the extracted core
    schematic core, and the extracted rows are listed in ``signoff/pending``
    (``extracted_rows``). Shown by ``signoff sim signoff/tsuba.toml offset --corner tt`` and
    ``... drift --corner ff_hot`` with the core's layout key in place.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges (``make
+crossings``, which is ``signoff sim benches/crossings.toml`` at the six corners below, nominal, on
+the schematic of the final cells). ff_low_hot is ff at 1.62 V and 85 C, the rc corners put the
+resistors and capacitors at the opposite extreme to the transistors, and ss_cold is the locked
+corner, for comparison. Fine and coarse steps are the up plus the down step of the pump bench at
+vmid, times k_cal from the decision bench at the same corner.
+
+===========  ========  ========  =======  =======  ==========  ==========  ==========  ==========
+corner       decision  pair      noise    supply   power-down  preamp      fine step   coarse
+             (ns)      margin    (uV)     (uA)     at 85 C     gain, BW    (uV)        step (uV)
+                       (mV)                        (nA)        (MHz)
+===========  ========  ========  =======  =======  ==========  ==========  ==========  ==========
+ff_low_hot   1.30      177       340      108.6    516         7.4, 275    15.9        205
+ss_cold      1.61      356       226      83.3     25          9.3, 332    6.4         139
+tt_rc_high   1.15      275       280      122.6    146         8.2, 326    7.7         172
+tt_rc_low    1.15      275       279      125.7    142         8.2, 326    9.8         165
+ss_rc_low    1.61      356       227      85.1     25          9.3, 332    7.9         136
+ff_rc_high   0.95      210       345      166.3    950         7.6, 304    14.4        270
+===========  ========  ========  =======  =======  ==========  ==========  ==========  ==========
+
+Every row holds at every crossing (decision time 4 ns, pair margin 0 mV, noise 500 uV, supply
+200 uA), and so does the fine-step budget of 25 uV, except the stretch power-down current of 100 nA, which is missed at
+the ff and tt crossings as it is at ff_hot. The noise runs needed the cosimulation library that
+their frame loads, so they ran after ``make cosim``. No block stopped working, so no crossing
+became a row of its own.
 
 CI cost and budget
 ------------------

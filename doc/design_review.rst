@@ -195,11 +195,10 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - A single pump with alpha 0.0025 reaches about 16 mV at tt in 256 decisions, and the range
        bench started beyond the range and pumped back towards vmid, the easy direction.
      - Serious
-     - A coarse pump sized to reach 20 mV in FIRST_CAL - FINE_LAST decisions from preset (not in
-       the analog top yet), and a range bench that starts from preset with an offset of about
-       20 mV built into the preamp loads.
+     - A coarse pump that reaches 21.9 to 39.8 mV in 192 decisions from preset over the corners,
+       and a range bench that starts from preset with 20.5 mV built into the input pair.
      - ``calrange`` bench with the ``cal_range`` and ``cal_range_start`` project rows at every
-       corner, both missed with the single pump and listed in ``signoff/pending``.
+       corner in ``signoff/tsuba.toml``.
    * - W4
      - dec feeds the sequencer's xor, adder and state logic directly; with a 4 ns input delay the
        worst setup slack was -3.89 ns at the slow corner.
@@ -217,8 +216,10 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
        delta), which with noise leaves 0.46 sigma_n at a 12 mV offset, 280 to 330 uV at three
        sigma with the dither.
      - Serious
-     - A fine pump that moves a fixed charge, so f stays small. It is not in the analog top yet.
-     - Not covered yet: ``fine_pump`` and ``S1_noisy_calibration`` in ``signoff/pending``.
+     - A fine pump that moves a fixed charge (0.12 fC at tt), with a common-mode loop in place of
+       a reference, so f is zero.
+     - ``benches/pump.sp`` (step tables, idle cases); the model's check of the noisy residual
+       is not built (``S1_noisy_calibration`` in ``signoff/pending``).
    * - W7
      - The offset rows need 32 transients of at least 256 cycles; at a tight tolerance that is
        about 260 CPU-minutes before the whole-circuit benches.
@@ -253,5 +254,6 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
        needs alpha near 0.0047 at tt and a fine-to-coarse ratio of at least 11 at ss_cold.
      - Minor
      - The coarse and fine pumps state alpha or the charge of each and their ratio beside the
-       devices.
-     - Not covered yet: ``fine_pump`` and ``model`` in ``signoff/pending``.
+       devices (alpha 0.0053 at tt, 0.12 fC, a ratio of about 19).
+     - ``cells/cal_pump.sp`` and ``benches/pump.sp``; the model's step tables wait for the
+       model (``model`` in ``signoff/pending``).
