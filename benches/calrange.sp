@@ -3,7 +3,7 @@
 .param step0=16m
 .include benches/offset_frame.sp
 
-.options trtol=1 klu
+.options reltol=1e-4 trtol=1 klu
 
 .control
 * Opposite threshold shifts of 10.25 mV on the two halves of the preamp's input pair put 20.5 mV

@@ -297,6 +297,18 @@ Calibration through another input impedance
    only the calibration has, most likely the pump's pulses in the low phase, and is not yet
    found.
 
+Calibration range with every fix in place
+   With the trimmed pump, the matched clamps and the equalised integration nodes, the
+   calibration-range bench at ``trtol=1`` read 22.2, 153.1 and 203.8 uV after calibration at tt,
+   ss_cold and ff_hot, and no figure at ss_hot, where the search after calibration ended above
+   its trip point and the staircase then alternated 0 1 0 1 over 60 uV. The same deck at
+   ``reltol=1e-4 trtol=1`` read 4.85 uV at ss_hot, with twice the time points (148,708, 934
+   CPU-seconds), so ``trtol=1`` alone does not converge for this bench, whose preamp outputs
+   stand 170 mV apart. The calibration-range deck now sets ``reltol=1e-4`` as well (``signoff
+   sim signoff/tsuba.toml calrange --corner ss_hot``). The offset bench at ss_cold, samples 1 to
+   4, read every window at ``trtol=1`` on the same cells, 3.6 to 24.9 uV after calibration, so it
+   keeps its setting.
+
 Hold leakage with the stacked switches
    The storage switches are now stacked L=0.5 low-Vt transmission gates, and the fine pump's
    long source and sink also sit on the storage. At ff_hot over the row's 3 samples the storage

@@ -87,6 +87,7 @@ list, `signoff/pending`, which `make test` prints.
 | `make unit` | the own tests (pytest) |
 | `make signoff` | `signoff run signoff/tsuba.toml` alone |
 | `make pending` | prints `signoff/pending` |
+| `make crossings` | each block's shortest bench at six crossings of the ranges (outside CI; table in the design notes) |
 
 ## Ports of the analog top (cells/tsuba.sp)
 
@@ -100,7 +101,7 @@ The subcircuit's port order is
 | ibias | analog in | 10 uA sunk into an nfet diode, counted in the supply current |
 | clk | digital in | 100 MHz, 50% duty; high phase evaluates, low phase resets and pumps |
 | en | digital in | 0 powers the preamp, the references and the pumps down |
-| cal | digital in | 1 disconnects the taps, clamps out_p and out_n to vdd and shorts them |
+| cal | digital in | 1 disconnects the taps and clamps out_p and out_n to vdd through copies of the pass switches |
 | chop | digital in | 1 crosses the taps |
 | pump_en | digital in | captured at the rising edge; that decision pumps the calibration |
 | fine | digital in | captured at the rising edge with pump_en; 1 pumps with the fine pump |
@@ -127,13 +128,18 @@ matched devices (the preamp's input pair and the latch's regenerative stage), `c
 the mirror, replica, loads and power-down, and `cells/latch_out.sp` the clock buffer, winner flags,
 hold latch and output buffers.
 
-During calibration the taps are disconnected and both preamp inputs sit at vdd. After each
-decision the pulse generator fires, in the clock's low phase, a charge pulse that takes a 2.6 fF
-pump capacitor to vmid + delta or vmid - delta (delta = 0.12 vdd), then a share pulse that
-connects it to the 2 pF storage node. Each step is therefore alpha (Vref - vcal) with alpha near
-0.0025, and the side whose path conducted more steps down. Nothing is pumped when the decision
-did not resolve (ready low). The pump has no separate fine capacitor yet, so the fine port of the
-analog top is not connected inside it (see `signoff/pending`).
+During calibration the taps are disconnected and both preamp inputs are clamped to vdd through
+copies of the pass switches, so the preamp sees the same source impedance as when it measures.
+After each decision the pulse generator fires in the clock's low phase, and the side whose path
+conducted more steps down. On the coarse pump (the first FIRST_CAL - FINE_LAST decisions after
+preset) a charge pulse takes an 11 fF capacitor to vmid + delta or vmid - delta (delta = 0.12
+vdd), then a share pulse connects it to the 2 pF storage node, so each step is alpha (Vref -
+vcal) with alpha 0.0053 at tt. It reaches 21.9 to 39.8 mV at the input in 192 decisions over the
+corners. On the fine pump (the last FINE_LAST and every later period) a long pfet source and nfet
+sink move a fixed charge, 0.12 fC at tt, about 19 times below a coarse step and 6.4 to 19.8 uV at
+the input, with a common-mode loop in place of a reference. Nothing is pumped when the decision
+did not resolve (ready low). The latch's integration nodes are equalised through reset, so a
+decision leaves no kick on the preamp for the next one (decision memory 0.4 to 2.0 uV).
 
 ## Sequencer (rtl/sequencer.sv)
 
@@ -206,7 +212,7 @@ counted or pumped decision adds one cycle, so a latch that never resolves keeps 
 |---|---|
 | cells/ | one SPICE subcircuit per block, sizes with their reasons |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the scan tester, `trip.py`, which reads trip points, and the crossings configuration |
+| benches/ | ngspice testbenches, the scan tester, `trip.py` and `memory.py`, which read trip points, and the crossings configuration |
 | layout/ | `core.py`, which draws the core, and `plot.py`, which draws its picture |
 | signoff/ | the sign-off configurations (`tsuba.toml` for every row, `core.toml` for the drawn core), the copy of the locked limits, and the pending list |
 | tests/ | own tests (pytest), test inputs in tests/cases/, planted faults in tests/faults/ |
