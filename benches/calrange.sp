@@ -3,6 +3,8 @@
 .param step0=16m
 .include benches/offset_frame.sp
 
+* With 170 mV between the preamp outputs at balance, trtol=1 alone left the ss_hot window after
+* calibration unread, and reltol=1e-4 reads it.
 .options reltol=1e-4 trtol=1 klu
 
 .control
