@@ -293,9 +293,12 @@ Calibration through another input impedance
    ==========================================  ===========  ===========
 
    The clamps are now copies of the pass switches, with no short. The last row wires the
-   calibration exactly as the measurement, so the 100 uV left at tt comes from something that
-   only the calibration has, most likely the pump's pulses in the low phase, and is not yet
-   found.
+   calibration exactly as the measurement, so the 100 uV left at tt came from something that
+   only the calibration has. It was the latch's decision memory (below): the calibration's
+   decisions alternate, so each one meets the previous decision's kick in full, while the
+   staircase after it runs in like decisions. With the integration nodes equalised as well, the
+   sign-off run read 22.6, 5.6, 4.9 and 23.2 uV after calibration at tt, ss_cold, ss_hot and
+   ff_hot.
 
 Calibration range with every fix in place
    With the trimmed pump, the matched clamps and the equalised integration nodes, the
@@ -475,27 +478,28 @@ became a row of its own.
 CI cost and budget
 ------------------
 
-The first cut's sign-off run took 57 minutes on 8 cores (291 CPU-minutes for the whole
-``.ci/run``) at ngspice's default tolerances. The second step's run in a clean clone, on this
-8-core machine while up to two other simulations ran beside it, measured (wall time a run, which
-on a loaded machine is above its CPU time):
+Nearly all of a transient's CPU time goes into device evaluation, about 10 ms a time point for
+the whole top at 170 to 250 time points a clock cycle, so the budget is runs times cycles times
+the cost of a cycle at each bench's tolerance. The clean-clone ``.ci/run`` of the final cells
+took 80.7 minutes of wall time and 538 CPU-minutes on this 8-core machine with nothing else
+running (CPU time a run is ngspice's own, wall time from the run folders):
 
-=====================  ======  ===============  ==================  =====================
-bench                  runs    decisions a run  wall time a run    tolerance
-=====================  ======  ===============  ==================  =====================
-offset                 32      306              17 to 20 min        trtol=1
-calrange               4       306              about 17 min        trtol=1
-whole (cosimulation)   8       about 500        23 to 32 min        ngspice's own (trtol=1)
-conversion             2       about 1,500      over 60 min         ngspice's own (trtol=1)
-drift                  3       72 and a hold    8 min (4 alone)     trtol=1
-=====================  ======  ===============  ==================  =====================
+=====================  ======  ===============  ======================  ==========================
+bench                  runs    decisions a run  time a run              tolerance
+=====================  ======  ===============  ======================  ==========================
+offset                 32      306              7.2 to 11.5 CPU-min     trtol=1, KLU
+calrange               4       306              21.1 to 24.6 CPU-min    reltol=1e-4, trtol=1, KLU
+whole (cosimulation)   8       about 400        about 18 min wall       ngspice's own (trtol=1)
+conversion             2       about 1,390      27 to 29 min wall       ngspice's own (trtol=1)
+drift                  3       72 and a hold    3.1 to 3.3 CPU-min      trtol=1
+memory                 4       49               3.4 to 4.1 CPU-min      reltol=1e-4, trtol=1
+=====================  ======  ===============  ======================  ==========================
 
-At about 0.8 ms of CPU a time point, the offset bench's 77,000 points make 10 to 14 CPU-minutes a
-run, so the 32 offset runs alone take about 400 CPU-minutes, and the whole CI about 600, or 75 to
-100 minutes on 8 cores. That is over the aim of 30 minutes and the budget of 60, so ``ci_time``
-stays in ``signoff/pending``. The whole ``.ci/run`` took 139 minutes of wall time and 693 CPU-minutes,
-and both conversion runs hit their 60-minute time-out before their second conversion, so that
-time-out is now 120 minutes. The levers the plan names are used: no clocked preset, trip points by
-successive approximation, controls from sources, and the cheapest setting that passed the solver
-study. The next levers are fewer devices in the control buffers of ``cal_pump`` and
-``pulse_gen``, and a cheaper cycle for the whole-circuit benches.
+The 32 offset runs take 275 CPU-minutes, half of the whole, and the calibration-range runs 93.
+The levers the plan names are used: no clocked preset, trip points by successive approximation,
+controls from sources, the cheapest setting that passed each bench's convergence check, a
+control path with 46 fewer MOSFETs, KLU where it is safe, and a 64-decision calibration in the
+whole-circuit benches. The run is still over the budget of 60 minutes and the aim of 30, so
+``ci_time`` stays in ``signoff/pending``. The next levers are the offset bench's cost a cycle
+(fewer devices in latch_out and the tap network's decode) and the calibration-range bench's
+tolerance, which doubles its time points.

@@ -34,27 +34,28 @@ and its decision-time row in `signoff/core.toml`.
 ## Results
 
 The figures below are from the schematic, except the core's own row, which is from its extracted
-layout. The whole-circuit, offset and core rows come from one `signoff run` in a clean clone on
-2026-12-21 (`signoff/tsuba.toml` and `signoff/core.toml`), and the others from `signoff sim` of
-the same benches at the corners and samples that each row names. Noise is a .noise estimate, as ngspice's
-devices are silent in transient.
+layout. They come from one `signoff run` of `signoff/tsuba.toml` and `signoff/core.toml` in a clean
+clone on 2026-12-21, at the corners and samples that each row names, unless a row says otherwise.
+Noise is a .noise estimate, as ngspice's devices are silent in transient.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 76.95 and 78.91% at +200 uV (tt, 2 samples); the -200 uV conversions had not finished when the loaded run's 60-minute time-out stopped them, so the time-out is now 120 minutes | not measured in this run |
+| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 79.49 / 75.59% and 78.71 / 76.56% at +200 / -200 uV (tt, 2 samples) | met |
 | whole_circuit | at least 62 of 64 at +/-2 mV | 64 of 64 at every corner, 2 samples, both signs | met |
-| offset_after_cal | at most 250 uV | 3.5 to 91.1 uV at tt (8 samples), 2.8 to 179 uV at ss_cold, 6.0 to 213.9 uV at ss_hot and 9.3 to 91.3 uV at ff_hot where read; 4 of 8 at ss_cold, 1 of 8 at ss_hot and 1 of 8 at ff_hot give no figure (decision memory, see the notes) | pending |
-| offset_before_cal (stretch) | reported | 0.47 to 4.0 mV at tt (8 samples) | reported |
-| hold_drift | at most 20 uV | 0.03 to 0.41 uV (ff_hot, 3 samples, `signoff sim ... drift`) | met |
-| decision_time | at most 4 ns | schematic: 1.75 ns (ss_hot), 1.14 ns at tt; extracted core alone: 3.40 ns (ss_hot), 2.16 ns at tt | met |
-| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 348 uV (ff_hot), 282 uV at tt; 356 mV (ss_cold); 125.8 uA (tt, calibration), 106.6 uA in measurement | met |
-| powerdown_current (stretch) | at most 100 nA | 1072 nA (ff_hot, 85 C); 28 to 164 nA at the other corners | missed, stretch |
-| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 51 uV (ss_cold), 415 uV (ss_hot), 4968 uV (ff_hot) from 17.7 to 20.8 mV; no figure at tt (`signoff sim ... calrange`) | missed, pending |
+| offset_after_cal | at most 250 uV | 2.07 to 19.3 uV at tt, 3.6 to 47.6 uV at ss_cold, 5.0 to 16.4 uV at ss_hot, 3.1 to 43.7 uV at ff_hot (8 samples each); ss_cold sample 6 gives no figure (its window after calibration switches three times within one 21.3 uV step) | pending |
+| offset_before_cal (stretch) | reported | 0.41 to 3.0 mV at tt, 0.18 to 3.9 mV over every corner where read (8 samples each) | reported |
+| hold_drift | at most 20 uV | 1.0 to 4.9 uV (ff_hot, 3 samples) | met |
+| decision_time | at most 4 ns | schematic: 1.78 ns (ss_hot), 1.15 ns at tt; extracted core alone: 3.56 ns (ss_hot), 2.21 ns at tt | met |
+| decision_memory (project) | at most 10 uV | 0.38 (tt), 1.97 (ss_cold), 1.89 (ss_hot), 0.39 uV (ff_hot) | met |
+| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 344 uV (ff_hot), 279 uV at tt; 356 mV (ss_cold); 125.0 uA (tt, calibration), 107.5 uA in measurement | met |
+| powerdown_current (stretch) | at most 100 nA | 929 nA (ff_hot, 85 C); 25 to 144 nA at the other corners | missed, stretch |
+| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 22.6 (tt), 5.6 (ss_cold), 4.9 (ss_hot), 23.2 uV (ff_hot) after 256 decisions, from 20.59 to 20.78 mV built into the input pair | met |
 | resolution, model_pump_step | 8 uV, 15% | model not built | pending |
 | logic_bench, logic_reset, flow rows | 0 | not built | pending |
 
 The drawn core passes DRC (KLayout and Magic), LVS and `decision_time_core` at every corner in
-`signoff/core.toml`. The open items and their reasons are in `signoff/pending`, and the failures
+`signoff/core.toml`. The crossings of the specification's ranges (`make crossings`) are tabled in
+`doc/design_notes.rst`. The open items and their reasons are in `signoff/pending`, and the failures
 met on the way are in `doc/design_notes.rst`.
 
 ## Getting started
