@@ -14,7 +14,7 @@ memory_uv is its magnitude.
 import os
 import sys
 
-from trip import TripError, find_column, read_columns, rising_edges, value_at
+from trip import TripError, edges_and_period, find_column, read_columns, value_at
 
 FORCED_ONE, AFTER_ONE, FORCED_ZERO, AFTER_ZERO = 1, 2, 3, 4
 OVERLAP = 1e-6
@@ -30,11 +30,7 @@ def decisions(path, vdd):
     role = columns[find_column(header, "v(role)")]
 
     threshold = 0.5 * vdd
-    edges = rising_edges(times, clock, threshold)
-    if len(edges) < 2:
-        raise TripError("fewer than two clock edges")
-    intervals = sorted(later - earlier for earlier, later in zip(edges, edges[1:]))
-    period = intervals[len(intervals) // 2]
+    edges, period = edges_and_period(times, clock, threshold)
 
     found = []
     for edge in edges:

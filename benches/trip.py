@@ -110,6 +110,15 @@ def read_windows(path, vdd):
     return read_record(path, vdd)[0]
 
 
+def edges_and_period(times, clock, threshold):
+    edges = rising_edges(times, clock, threshold)
+    if len(edges) < 2:
+        raise TripError("fewer than two clock edges")
+    # the median interval, because a drift run stops its clock between windows
+    intervals = sorted(later - earlier for earlier, later in zip(edges, edges[1:]))
+    return edges, intervals[len(intervals) // 2]
+
+
 def read_record(path, vdd):
     """Each window's trip point with its mean storage difference where the record has one, and
     the median storage difference over the decisions after the last window (None if too few)."""
@@ -126,12 +135,7 @@ def read_record(path, vdd):
         storage = None
 
     threshold = 0.5 * vdd
-    edges = rising_edges(times, clock, threshold)
-    if len(edges) < 2:
-        raise TripError("fewer than two clock edges")
-    # the median interval, because a drift run stops its clock between windows
-    intervals = sorted(later - earlier for earlier, later in zip(edges, edges[1:]))
-    period = intervals[len(intervals) // 2]
+    edges, period = edges_and_period(times, clock, threshold)
 
     trips = []
     for start, stop in windows(times, marker, threshold):
