@@ -322,7 +322,7 @@ ROWS = [
 
 # The integration-node equaliser (W=2) is two W=1 fingers either side of the stack equaliser, where
 # the input row already runs its clk_b gate bus and integ buses, so it adds no trunk near the latch
-# nodes. It is spliced in here so that the rows above keep the text that tests/faults patches.
+# nodes. It is spliced into the input row here, after the row list.
 EQUALISE = island("nfet", 1, 0.15, "integ_p clk_b integ_n")
 ROWS[3][1][1:2] = [EQUALISE, ROWS[3][1][1], EQUALISE]
 
