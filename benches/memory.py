@@ -14,20 +14,15 @@ memory_uv is its magnitude.
 import os
 import sys
 
-from trip import TripError, edges_and_period, find_column, read_columns, value_at
+from trip import TripError, edges_and_period, record_columns, value_at
 
 FORCED_ONE, AFTER_ONE, FORCED_ZERO, AFTER_ZERO = 1, 2, 3, 4
 OVERLAP = 1e-6
 
 
 def decisions(path, vdd):
-    header, rows = read_columns(path)
-    columns = list(zip(*rows))
-    times = columns[0]
-    clock = columns[find_column(header, "v(clk)")]
-    dec = columns[find_column(header, "v(dec)")]
-    vin = columns[find_column(header, "v(tap_a,tap_b)")]
-    role = columns[find_column(header, "v(role)")]
+    times, clock, dec, vin, role = record_columns(
+        path, ("v(clk)", "v(dec)", "v(tap_a,tap_b)", "v(role)"))
 
     threshold = 0.5 * vdd
     edges, period = edges_and_period(times, clock, threshold)

@@ -58,6 +58,19 @@ def find_column(header, wanted):
     raise TripError(f"no column {wanted} in {header}")
 
 
+def record_columns(path, names, optional=()):
+    """The time column and the named columns of a record; a missing optional column is None."""
+    header, rows = read_columns(path)
+    columns = list(zip(*rows))
+    found = [columns[find_column(header, name)] for name in names]
+    for name in optional:
+        try:
+            found.append(columns[find_column(header, name)])
+        except TripError:
+            found.append(None)
+    return [columns[0]] + found
+
+
 def value_at(times, values, time):
     """Linear interpolation; times ascend."""
     low, high = 0, len(times) - 1
@@ -122,17 +135,8 @@ def edges_and_period(times, clock, threshold):
 def read_record(path, vdd):
     """Each window's trip point with its mean storage difference where the record has one, and
     the median storage difference over the decisions after the last window (None if too few)."""
-    header, rows = read_columns(path)
-    columns = list(zip(*rows))
-    times = columns[0]
-    clock = columns[find_column(header, "v(clk)")]
-    dec = columns[find_column(header, "v(dec)")]
-    vin = columns[find_column(header, "v(tap_a,tap_b)")]
-    marker = columns[find_column(header, "v(window)")]
-    try:
-        storage = columns[find_column(header, STORAGE)]
-    except TripError:
-        storage = None
+    times, clock, dec, vin, marker, storage = record_columns(
+        path, ("v(clk)", "v(dec)", "v(tap_a,tap_b)", "v(window)"), optional=(STORAGE,))
 
     threshold = 0.5 * vdd
     edges, period = edges_and_period(times, clock, threshold)

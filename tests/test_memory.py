@@ -66,6 +66,12 @@ def run(path):
     return memory.memory(memory.decisions(str(path), VDD))
 
 
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "memory.py")],
+                          capture_output=True, text=True, env=environment)
+
+
 def test_known_memory(tmp_path):
     data = tmp_path / "memory.dat"
     write(data, schedule(trip=30e-6, repeat=12e-6))
@@ -138,26 +144,21 @@ def test_garbled_record_fails_the_script(tmp_path):
     lines = data.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     data.write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "memory.py")],
-                            capture_output=True, text=True, env=environment)
+    result = run_script(tmp_path)
     assert result.returncode != 0
     assert "memory_uv" not in result.stdout
 
 
 def test_missing_record_fails_the_script(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "memory.py")],
-                            capture_output=True, text=True, env=environment)
+    result = run_script(tmp_path)
     assert result.returncode != 0
     assert "memory_uv" not in result.stdout
 
 
 def test_script_prints_magnitude(tmp_path):
     write(tmp_path / "memory.dat", schedule(trip=10e-6, repeat=-8e-6))
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "memory.py")],
-                            capture_output=True, text=True, env=environment, check=True)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["memory_signed_uv"]) == pytest.approx(-8, abs=0.5)
     assert float(figures["memory_uv"]) == pytest.approx(8, abs=0.5)
