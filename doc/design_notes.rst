@@ -312,6 +312,15 @@ Calibration range with every fix in place
    4, read every window at ``trtol=1`` on the same cells, 3.6 to 24.9 uV after calibration, so it
    keeps its setting.
 
+Offset bench tolerance on the final cells
+   The offset bench at tt, samples 1 and 2, was rerun at ``reltol=1e-4 trtol=1`` against the
+   sign-off run's ``trtol=1``: 1026.2 and 1497.3 uV raw, 8.1 and 9.9 uV after calibration,
+   against 1018.9 and 1498.3 uV, 3.5 and 2.1 uV. The figures moved by at most 7.8 uV, under a
+   tenth of the 250 uV row, at about twice the time points (162,000, 19 to 20 CPU-minutes a
+   run), so ``trtol=1`` stands for this bench. The calibration-range bench at ``reltol=1e-5``
+   against its ``1e-4`` was started at tt and ss_hot and had not finished after 25 CPU-minutes
+   a run, so its own tenfold check is not yet recorded.
+
 Hold leakage with the stacked switches
    The storage switches are now stacked L=0.5 low-Vt transmission gates, and the fine pump's
    long source and sink also sit on the storage. At ff_hot over the row's 3 samples the storage
