@@ -17,6 +17,10 @@ BENCH_RTL := benches/scan_tester.sv benches/bench_cosim.sv
 # The offset bench keeps the full 128 and 256 with 64 fine, which the offset rows are stated for.
 SHORT_START := -GPRESET_CYCLES=16 -GFIRST_CAL=64 -GFINE_LAST=16
 
+# The scan tester holds rst_n low for 16 cycles instead of 40: the bench's supply ramps in 100 ns
+# and the sensor stays powered down until start, so the longer reset only adds cycles.
+TESTER_RESET := -GRESET_CYCLES=16
+
 # vlnggen names its library after the first .v argument, so each one gets a folder and a rename
 define vlnggen
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
@@ -47,7 +51,7 @@ conversion: $(COSIM)/main/bench.so layout
 	exit $$status
 
 $(COSIM)/main/bench.so: $(RTL) $(BENCH_RTL)
-	$(call vlnggen,-GCOUNTED=512 -GMEAS_COUNTED=256 -GPERCENT=1 -GPROGRESS=1 -GTIMEOUT=4000 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
+	$(call vlnggen,$(TESTER_RESET) -GCOUNTED=512 -GMEAS_COUNTED=256 -GPERCENT=1 -GPROGRESS=1 -GTIMEOUT=4000 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
 
 cosim: $(COSIM)/sequencer/tsuba_cosim.so $(COSIM)/whole/bench.so $(COSIM)/conversion/bench.so
 
@@ -55,10 +59,10 @@ $(COSIM)/sequencer/tsuba_cosim.so: $(RTL)
 	$(call vlnggen,--top-module tsuba_cosim,$(RTL))
 
 $(COSIM)/whole/bench.so: $(RTL) $(BENCH_RTL)
-	$(call vlnggen,$(SHORT_START) -GCOUNTED=64 -GMEAS_COUNTED=64 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
+	$(call vlnggen,$(SHORT_START) $(TESTER_RESET) -GCOUNTED=64 -GMEAS_COUNTED=64 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
 
 $(COSIM)/conversion/bench.so: $(RTL) $(BENCH_RTL)
-	$(call vlnggen,$(SHORT_START) -GCOUNTED=512 -GMEAS_COUNTED=256 -GPERCENT=1 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
+	$(call vlnggen,$(SHORT_START) $(TESTER_RESET) -GCOUNTED=512 -GMEAS_COUNTED=256 -GPERCENT=1 --top-module bench_cosim,$(RTL) $(BENCH_RTL))
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI; the
 # table of results is kept in doc/design_notes.rst.

@@ -512,3 +512,28 @@ whole-circuit benches. The run is still over the budget of 60 minutes and the ai
 ``ci_time`` stays in ``signoff/pending``. The next levers are the offset bench's cost a cycle
 (fewer devices in latch_out and the tap network's decode) and the calibration-range bench's
 tolerance, which doubles its time points.
+
+Solver settings tried for the budget
+   On the first 2,100 ns of the offset deck at tt (the preset and 60 decisions) ngspice took
+   15,340 time points, 2,910 of them rejected, and 74,301 Newton iterations, 4.8 a point. Loading
+   the devices took 74 of the 104 CPU-seconds, factoring 13 and solving 4, so the cost follows
+   devices times iterations. None of the settings below made the bench cheaper at the same
+   accuracy:
+
+   ==========================  =====================================================================
+   setting                     result
+   ==========================  =====================================================================
+   ``itl4=30``, ``itl4=100``   the same 74,301 iterations and 15,340 points, so no point fails
+                               Newton and the rejections come from the truncation error
+   ``bypass=1``                74,445 iterations, no gain
+   ``trtol=2``                 tt samples 1 and 2 gave no figure (the first verifying window starts
+                               above the trip point), so it does not converge
+   ``method=gear``             3.8 and 5.0 uV after calibration, 1,046 and 1,500 uV before, within
+                               19 uV of ``reltol=1e-4``, but 99,000 to 102,000 time points against
+                               75,000, 766 to 796 CPU-seconds a run
+   ==========================  =====================================================================
+
+   The extracted core costs more again. Run beside the schematic on the same short deck, it took
+   14,968 points and 68,146 iterations but 157 CPU-seconds against 123. Its netlist holds 73
+   devices (split fingers and the dummies) in place of 33, the likely cause, not isolated by a run. Runs in ``/tmp`` copies of the
+   tree with one option changed, ``signoff sim signoff/tsuba.toml offset --corner tt``.
