@@ -317,9 +317,18 @@ Offset bench tolerance on the final cells
    sign-off run's ``trtol=1``: 1026.2 and 1497.3 uV raw, 8.1 and 9.9 uV after calibration,
    against 1018.9 and 1498.3 uV, 3.5 and 2.1 uV. The figures moved by at most 7.8 uV, under a
    tenth of the 250 uV row, at about twice the time points (162,000, 19 to 20 CPU-minutes a
-   run), so ``trtol=1`` stands for this bench. The calibration-range bench at ``reltol=1e-5``
-   against its ``1e-4`` was started at tt and ss_hot and had not finished after 25 CPU-minutes
-   a run, so its own tenfold check is not yet recorded.
+   run), so ``trtol=1`` stands for this bench.
+
+Calibration-range bench tolerance
+   The calibration-range deck was rerun at ``reltol=1e-5 trtol=1`` against the sign-off run's
+   ``reltol=1e-4`` on the same cells. After calibration it read 7.44 uV at tt and 16.29 uV at
+   ss_hot, against 22.57 and 4.85 uV, and 20.669 and 20.696 mV before, against 20.670 and
+   20.694 mV. The largest move, 15.1 uV, is under a tenth of the 250 uV row, so ``reltol=1e-4``
+   stands. The tighter runs took 318,000 and 352,000 time points and 21 and 28 CPU-minutes with
+   three other runs on the machine, while the sign-off run's took 161,000 and 149,000 points and
+   25 and 21 CPU-minutes with eight. A point costs fewer Newton iterations at the tighter
+   setting, and a loaded machine slows each one (``signoff sim signoff/tsuba.toml calrange
+   --corner tt,ss_hot`` with the deck's options changed).
 
 Hold leakage with the stacked switches
    The storage switches are now stacked L=0.5 low-Vt transmission gates, and the fine pump's
