@@ -325,7 +325,7 @@ Calibration-range bench tolerance
    ss_hot, against 22.57 and 4.85 uV, and 20.669 and 20.696 mV before, against 20.670 and
    20.694 mV. The largest move, 15.1 uV, is under a tenth of the 250 uV row, so ``reltol=1e-4``
    stands. The tighter runs took 318,000 and 352,000 time points and 21 and 28 CPU-minutes with
-   three other runs on the machine, while the sign-off run's took 161,000 and 149,000 points and
+   three to five other runs on the machine, while the sign-off run's took 161,000 and 149,000 points and
    25 and 21 CPU-minutes with eight. A point costs fewer Newton iterations at the tighter
    setting, and a loaded machine slows each one (``signoff sim signoff/tsuba.toml calrange
    --corner tt,ss_hot`` with the deck's options changed).
