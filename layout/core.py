@@ -297,6 +297,12 @@ CROSS_P, CROSS_N = "integ_p integ_p integ_p regen_n regen_p", "integ_n integ_n i
 CINT_P, CINT_N = island("nfet", 1, 0.5, "vss integ_p vss"), island("nfet", 1, 0.5, "vss integ_n vss")
 
 
+# The kickback neutralisers, gate on one side's preamp output and both ends on the other side's
+# integration node, take the ends of the second input row, which already runs those buses.
+NEUTRALISE_P = island("nfet", 1, 0.72, "integ_p pre_n integ_p")
+NEUTRALISE_N = island("nfet", 1, 0.72, "integ_n pre_p integ_n")
+
+
 def latch_input(nets):
     return island("nfet", 1, 1.2, nets, True)
 
@@ -309,14 +315,14 @@ ROWS = [
     ("p", [island("nfet_lvt", 6, 1.25, units("pair_tail", PRE_A, PRE_B, PRE_B, PRE_A), True)]),
     ("p", [island("nfet_lvt", 6, 1.25, units("pair_tail", PRE_B, PRE_A, PRE_A, PRE_B), True)]),
     ("p", [TAIL, island("nfet", 2, 0.4, units("tail", CAL_P, CAL_N, CAL_N, CAL_P), True), TAIL]),
-    ("p", [latch_input(INPUT_P), island("nfet", 0.42, 0.15, "stack_p clk_b stack_n"),
+    ("p", [latch_input(INPUT_P), island("nfet", 1, 0.15, "stack_p clk_b stack_n"),
            latch_input(mirrored(INPUT_N))]),
-    ("p", [latch_input(INPUT_N), latch_input(mirrored(INPUT_P))]),
+    ("p", [NEUTRALISE_P, latch_input(INPUT_N), latch_input(mirrored(INPUT_P)), NEUTRALISE_N]),
     ("p", [CINT_P, cross(CROSS_P), cross(mirrored(CROSS_N)), CINT_N]),
     ("p", [cross(CROSS_N), cross(mirrored(CROSS_P))]),
-    ("n", [island("pfet", 0.5, 0.15, "integ_p clk_int vdd"),
+    ("n", [island("pfet", 0.75, 0.15, "integ_p clk_int vdd"),
            island("pfet", 0.75, 0.15, "regen_p clk_int vdd clk_int regen_n"),
-           island("pfet", 0.5, 0.15, "vdd clk_int integ_n")]),
+           island("pfet", 0.75, 0.15, "vdd clk_int integ_n")]),
     ("n", [island("pfet_lvt", 0.5, 0.35, units("vdd", XP_P, XP_N, XP_N, XP_P), True)]),
 ]
 
