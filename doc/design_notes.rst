@@ -319,6 +319,20 @@ Offset bench tolerance on the final cells
    tenth of the 250 uV row, at about twice the time points (162,000, 19 to 20 CPU-minutes a
    run), so ``trtol=1`` stands for this bench.
 
+Offset bench tolerance at ss_cold
+   The same check at ss_cold, samples 1 to 6, on the schematic core before the kickback fix,
+   read 897, 1558, 1330, 996, 2225 and 1986 uV before and 7.84, 7.86, 3.47, 0.68, 6.22 and 4.09
+   uV after calibration at ``reltol=1e-4 trtol=1``, against the sign-off run's 914, 1557, 1330,
+   987 and 2193 uV before and 3.63, 18.46, 24.93, 3.94 and 47.63 uV after at ``trtol=1``, where
+   sample 6 gave no figure. Four samples moved by under 25 uV, a tenth of the row, but sample 5
+   moved by 32 uV before and 41 uV after calibration, and sample 6 reads at the tighter setting,
+   so its unread window came from the solver rather than the latch. The tighter runs took
+   167,000 time points and 14 to 23 CPU-minutes each, about twice the cost of ``trtol=1``. The
+   bench keeps ``trtol=1`` (the check at tt passed, and 32 runs at twice the cost would not fit the
+   CI), so at ss_cold its figures carry up to about 40 uV of solver error, and
+   ``signoff/pending`` lists it (``offset_tolerance_ss_cold``). Shown by ``signoff sim
+   signoff/tsuba.toml offset --corner ss_cold --samples 6`` with the deck's options changed.
+
 Calibration-range bench tolerance
    The calibration-range deck was rerun at ``reltol=1e-5 trtol=1`` against the sign-off run's
    ``reltol=1e-4`` on the same cells. After calibration it read 7.44 uV at tt and 16.29 uV at
@@ -463,6 +477,59 @@ Decision memory on the extracted core
    schematic core, and the extracted rows are listed in ``signoff/pending``
    (``extracted_rows``). Shown by ``signoff sim signoff/tsuba.toml offset --corner tt`` and
    ``... drift --corner ff_hot`` with the core's layout key in place.
+
+Kickback from the drawn latch
+   With the core's layout key in a copy of the configuration, the memory bench read 13.97 uV at
+   ss_cold and 48.1 uV at ss_hot. Written out 0.1 ns before each test edge and compared between
+   a decision made after a 1 and one made after a 0, the last decision was held in three places
+   (the differences are between the two histories, so they are smaller than the imbalances
+   quoted above). The stack nodes differed by 1.9 mV, because the W=0.42 equaliser is near
+   threshold at the 0.66 V stack level at ss_cold, and this part leans towards repeating the last
+   decision. The integration nodes differed by 0.58 mV under 24 fF of wiring, leaning away from
+   it. The largest part sat in the preamp outputs. As the latch resolves, the winner's
+   regenerating node dumps charge into its integration node through the cross-coupled nfet, and
+   the input pair's gate carries that 0.2 V bump to the same side's preamp output, about 25 mV.
+   The extracted latch resolves about 2.2 ns after the edge against 0.75 ns on the schematic,
+   and its preamp outputs settle with about 1.4 ns against 0.7 ns, so 70 to 110 uV of the kick
+   were left at the next edge. With the stack and integration nodes equalised by hand in the
+   extracted netlist, the memory still read -13.9 uV at ss_cold and -39 uV at ss_hot, and taking
+   20 fF of wiring off the preamp outputs halved it. A regen_p/regen_n equaliser moved it by
+   under 1 uV, so it is not drawn.
+
+   The stack equaliser is now W=1 and the integration resets W=0.75. Each integration node also
+   drives the other side's preamp output through an nfet gate of L=0.72, W=1, which makes the
+   bump common mode. The neutraliser's size sets the figure: 0.6 um2 read 1.0 uV at ss_cold and
+   -12.2 uV at ss_hot, 0.76 um2 read 5.1 and -7.4 uV, and 1.2 um2 read +14 uV at ss_cold. With
+   0.72 um2:
+
+   ========  =================  =================  ==================
+   corner    memory, schematic  memory, extracted  decision_time_core
+   ========  =================  =================  ==================
+   tt        0.05 uV            1.48 uV            2.26 ns
+   ss_cold   0.13 uV            3.55 uV            3.25 ns
+   ss_hot    0.86 uV            7.82 uV            3.73 ns
+   ff_hot    0.12 uV            0.34 uV            1.86 ns
+   ========  =================  =================  ==================
+
+   The neutralisers and the wider input row add about 4 fF to each integration node (integ 27.4
+   fF, pre 31.3 fF), so the extracted core decides up to 0.17 ns later. Over three mismatch
+   samples the extracted memory read 3.5 to 4.2 uV at ss_cold and 9.3 to 10.8 uV at ss_hot, so
+   ss_hot has no margin left under mismatch (the row is judged on the nominal run). The trip
+   point of the extracted core moved from 43 to 83 uV to 107 to 115 uV at ss_hot, likely from the
+   0.48 fF difference between pre_p and pre_n to vss, which calibration removes. The next lever is
+   less wiring on the preamp outputs and the latch nodes. Shown by ``signoff sim
+   signoff/tsuba.toml memory --corner ss_cold --samples 0`` (and ``ss_hot``, ``--samples 3``) with
+   the core's layout key in a copy of the configuration, and ``signoff run signoff/core.toml``.
+   From here on ``signoff/tsuba.toml`` runs every bench on the extracted core.
+
+Planted supply fault moved into the layout
+   The planted fault that drives the latch tail from clk_b was a patch to ``cells/core.sp``. With
+   the drawn core in every bench, a schematic patch no longer reaches the simulated netlist, so
+   the same slip is now planted in ``layout/core.py`` and rebuilt before its row runs. On the
+   extracted core it raised the supply current only to 183.8 uA at tt, under the 200 uA row that
+   caught it on the schematic (the cause of the difference was not looked into), so the fault
+   now names the decision-time row, which finds no decision at tt or ss_hot with the tail in the wrong phase
+   (``signoff sim signoff/tsuba.toml decision supply --corner tt,ss_hot`` on a patched copy).
 
 Crossings
 ---------
