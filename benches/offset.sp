@@ -1,6 +1,7 @@
 * offset: trip point after preset, 256 calibration decisions (coarse, then fine), trip point again
 .param powered=0
 .param step0=8m
+.include benches/control_frame.sp
 .include benches/offset_frame.sp
 
 .options trtol=1 klu

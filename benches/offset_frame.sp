@@ -1,6 +1,6 @@
 * offset schedule: preset with the clock held, trip point, 256 calibration decisions, trip point
-* The including deck sets powered, step0 and its solver options, and runs the transient.
-.include benches/control_frame.sp
+* The including deck includes a frame first, sets powered, step0 and its solver options, and runs
+* the transient.
 
 * The clock is held low through the preset, which needs no decisions. Decision c is the rising
 * edge at t_clock + c * 10 ns, and a control change at t_clock + c * 10 ns - 5 ns acts on it.

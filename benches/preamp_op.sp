@@ -34,6 +34,16 @@ Xcore in_p in_n pre_p pre_n pair_tail vcal vcal clk_int clk_b regen_p regen_n vd
 cwirep pre_p 0 3f
 cwiren pre_n 0 3f
 
+* The drawn core's devices are renumbered in its extraction, so the pair's Vds - Vdsat is read from
+* two probe copies of an input finger outside the circuit, held at the terminal voltages of each half.
+Eprobe_gp probe_gp 0 in_p 0 1
+Eprobe_dp probe_dp 0 pre_n 0 1
+Eprobe_gn probe_gn 0 in_n 0 1
+Eprobe_dn probe_dn 0 pre_p 0 1
+Eprobe_s probe_s 0 pair_tail 0 1
+XPROBE_P probe_dp probe_gp probe_s 0 sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPROBE_N probe_dn probe_gn probe_s 0 sky130_fd_pr__nfet_01v8_lvt L=1.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
 .control
 let failed = 0
 let drop = -1
@@ -43,15 +53,9 @@ let ipair = 0
 op
 let drop = vdd_preamp - (pre_p + pre_n) / 2
 let idd = i(vpre) + i(vibias)
-let margin = vector(8)
-let margin[0] = abs(@m.xcore.xip1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xip1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[1] = abs(@m.xcore.xip2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xip2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[2] = abs(@m.xcore.xip3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xip3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[3] = abs(@m.xcore.xip4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xip4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[4] = abs(@m.xcore.xin1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[5] = abs(@m.xcore.xin2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[6] = abs(@m.xcore.xin3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin[7] = abs(@m.xcore.xin4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = vector(2)
+let margin[0] = abs(@m.xprobe_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xprobe_p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin[1] = abs(@m.xprobe_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xprobe_n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_least = vecmin(margin)
 let drop_mv = drop * 1000
 let margin_mv = margin_least * 1000
@@ -59,7 +63,7 @@ let idd_ua = idd * 1e6
 
 * A failed operating point must print nothing, so check that the pair draws
 * current and the outputs sit inside the rails.
-let ipair = abs(@m.xcore.xip1.msky130_fd_pr__nfet_01v8_lvt[id])
+let ipair = abs(@m.xprobe_p.msky130_fd_pr__nfet_01v8_lvt[id])
 if ipair < 1e-6
   let failed = 1
 end
