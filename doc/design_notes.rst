@@ -531,6 +531,16 @@ Planted supply fault moved into the layout
    now names the decision-time row, which finds no decision at tt or ss_hot with the tail in the wrong phase
    (``signoff sim signoff/tsuba.toml decision supply --corner tt,ss_hot`` on a patched copy).
 
+Device probes in the extracted core
+   The extraction renumbers the core's devices, so two benches that reached into them stopped
+   with "no such device". The preamp bench read the input pair's Vds - Vdsat from its fingers,
+   and now reads it from two probe copies of a finger outside the circuit, held by ideal sources
+   at each half's terminal voltages (356.5 mV at ss_cold on the extracted core, as before on the
+   schematic). The calibration-range bench shifted the fingers' thresholds, and now runs a copy of
+   the analog top (``benches/range_frame.sp``) with 10.25 mV in series with each of the core's
+   inputs, opposite in sign, which is the same offset at every corner: 20.57 mV before
+   calibration at ss_cold. ``tests/test_range_frame.py`` holds the copy to ``cells/tsuba.sp``.
+
 Crossings
 ---------
 
