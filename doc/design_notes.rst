@@ -541,6 +541,31 @@ Device probes in the extracted core
    inputs, opposite in sign, which is the same offset at every corner: 20.57 mV before
    calibration at ss_cold. ``tests/test_range_frame.py`` holds the copy to ``cells/tsuba.sp``.
 
+Calibration gain of the drawn core
+   The decision bench's k_cal (the trip-point move at the tap per volt of storage difference) is
+   0.0521 at ss_hot on the extracted core, against 0.0726 on the schematic of the same core and
+   0.0838 on the schematic before the kickback fix. The drift bench at ff_hot reads 0.0586
+   against 0.0955. The calibration range and every input-referred pump step shrink with it. The
+   same decision deck at ss_hot was rerun with the wiring of one group of nets taken out of the
+   extracted netlist:
+
+   ======================  =======  ==============
+   wiring taken out        k_cal    decision (ns)
+   ======================  =======  ==============
+   none                    0.0521   3.73
+   stack nodes (18 fF)     0.0477   3.61
+   preamp outputs (31 fF)  0.0515   3.61
+   regenerating nodes      0.0614   2.76
+   integration nodes       0.0681   3.20
+   ======================  =======  ==============
+
+   So the 27 fF on each integration node costs most of the gain, and the 20 fF on the
+   regenerating nodes the rest. The levers are shorter integration and regeneration buses, the
+   integration capacitors (about 4 fF each, drawn for kT/C noise when the schematic had 1 to 4 fF
+   of wiring, and the extracted noise is 224 uV at ff_hot), or a wider calibration pair. None is
+   drawn yet. Runs with ngspice in copies of the run folder of ``signoff sim signoff/tsuba.toml
+   decision --corner ss_hot`` and its .spiceinit, with the capacitors removed by a script.
+
 Crossings
 ---------
 
