@@ -522,14 +522,17 @@ Kickback from the drawn latch
    the core's layout key in a copy of the configuration, and ``signoff run signoff/core.toml``.
    From here on ``signoff/tsuba.toml`` runs every bench on the extracted core.
 
-Planted supply fault moved into the layout
-   The planted fault that drives the latch tail from clk_b was a patch to ``cells/core.sp``. With
-   the drawn core in every bench, a schematic patch no longer reaches the simulated netlist, so
-   the same slip is now planted in ``layout/core.py`` and rebuilt before its row runs. On the
-   extracted core it raised the supply current only to 183.8 uA at tt, under the 200 uA row that
-   caught it on the schematic (the cause of the difference was not looked into), so the fault
-   now names the decision-time row, which finds no decision at tt or ss_hot with the tail in the wrong phase
-   (``signoff sim signoff/tsuba.toml decision supply --corner tt,ss_hot`` on a patched copy).
+Planted supply fault on the drawn core
+   The planted fault that drove the latch tail from clk_b was a patch to ``cells/core.sp``. With
+   the drawn core in every bench, a schematic patch no longer reaches the simulated netlist. The
+   same slip planted in ``layout/core.py`` raised the supply current only to 183.8 uA at tt, under
+   the 200 uA row that caught it on the schematic (the cause of the difference was not looked
+   into). Aimed at the decision-time row, it left no decision to measure, and the sign-off's fault
+   check counts only a row that goes from pass to a measured fail, so the clean-clone run failed
+   its fault check. The planted fault is now a slip in ``cells/latch_out.sp``: the clock driver's
+   nfet takes its gate from clk instead of clk_b, so it fights the pfet through half of every
+   period, and the supply row reads 278.5 uA at tt (``signoff sim signoff/tsuba.toml supply
+   --corner tt`` on a patched copy).
 
 Device probes in the extracted core
    The extraction renumbers the core's devices, so two benches that reached into them stopped

@@ -33,30 +33,34 @@ and its decision-time row in `signoff/core.toml`.
 
 ## Results
 
-The figures below are from the schematic, except the core's own row, which is from its extracted
-layout. They come from one `signoff run` of `signoff/tsuba.toml` and `signoff/core.toml` in a clean
-clone on 2026-12-21, at the corners and samples that each row names, unless a row says otherwise.
-Noise is a .noise estimate, as ngspice's devices are silent in transient.
+Every figure below comes from the drawn core, extracted with its wiring capacitance, between the
+schematics of the other cells (no other cell is drawn yet). They come from one `.ci/run` of a clean
+clone on 2026-12-21 (`signoff run` of `signoff/core.toml` and `signoff/tsuba.toml`), at the corners
+and samples that each row names. Noise is a .noise estimate, as ngspice's devices are silent in
+transient.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 79.49 / 75.59% and 78.71 / 76.56% at +200 / -200 uV (tt, 2 samples) | met |
+| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 85.94 / 89.26% and 86.13 / 85.55% at +200 / -200 uV (tt, 2 samples) | met |
 | whole_circuit | at least 62 of 64 at +/-2 mV | 64 of 64 at every corner, 2 samples, both signs | met |
-| offset_after_cal | at most 250 uV | 2.07 to 19.3 uV at tt, 3.6 to 47.6 uV at ss_cold, 5.0 to 16.4 uV at ss_hot, 3.1 to 43.7 uV at ff_hot (8 samples each); ss_cold sample 6 gives no figure (its window after calibration switches three times within one 21.3 uV step) | pending |
-| offset_before_cal (stretch) | reported | 0.41 to 3.0 mV at tt, 0.18 to 3.9 mV over every corner where read (8 samples each) | reported |
-| hold_drift | at most 20 uV | 1.0 to 4.9 uV (ff_hot, 3 samples) | met |
-| decision_time | at most 4 ns | schematic: 1.78 ns (ss_hot), 1.15 ns at tt; extracted core alone: 3.56 ns (ss_hot), 2.21 ns at tt | met |
-| decision_memory (project) | at most 10 uV | 0.38 (tt), 1.97 (ss_cold), 1.89 (ss_hot), 0.39 uV (ff_hot) | met |
-| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 344 uV (ff_hot), 279 uV at tt; 356 mV (ss_cold); 125.0 uA (tt, calibration), 107.5 uA in measurement | met |
-| powerdown_current (stretch) | at most 100 nA | 929 nA (ff_hot, 85 C); 25 to 144 nA at the other corners | missed, stretch |
-| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 22.6 (tt), 5.6 (ss_cold), 4.9 (ss_hot), 23.2 uV (ff_hot) after 256 decisions, from 20.59 to 20.78 mV built into the input pair | met |
+| offset_after_cal | at most 250 uV | 3.28 to 20.49 uV at tt, 3.19 to 33.01 uV at ss_cold, 4.92 to 27.82 uV at ss_hot, 5.00 to 36.34 uV at ff_hot (8 samples each); tt sample 7 gives no figure (its window after calibration switches three times within 23.1 uV) | pending |
+| offset_before_cal (stretch) | reported | 0.16 to 1.66 mV at tt, 0.08 to 3.57 mV over every corner (8 samples each) | reported |
+| hold_drift | at most 20 uV | 0.65 to 1.87 uV (ff_hot, 3 samples) | met |
+| decision_time | at most 4 ns | 3.73 ns (ss_hot), 2.26 ns at tt, 3.25 ns at ss_cold, 1.86 ns at ff_hot | met |
+| decision_memory (project) | at most 10 uV | 1.48 (tt), 3.52 (ss_cold), 7.82 (ss_hot), 0.34 uV (ff_hot) | met |
+| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 224 uV (ff_hot), 185 uV at tt; 357 mV (ss_cold); 151.5 uA (tt, calibration), 133.5 uA in measurement | met |
+| powerdown_current (stretch) | at most 100 nA | 931 nA (ff_hot, 85 C); 27 to 146 nA at the other corners | missed, stretch |
+CALRANGE_ROW
 | resolution, model_pump_step | 8 uV, 15% | model not built | pending |
 | logic_bench, logic_reset, flow rows | 0 | not built | pending |
 
-The drawn core passes DRC (KLayout and Magic), LVS and `decision_time_core` at every corner in
-`signoff/core.toml`. The crossings of the specification's ranges (`make crossings`) are tabled in
-`doc/design_notes.rst`. The open items and their reasons are in `signoff/pending`, and the failures
-met on the way are in `doc/design_notes.rst`.
+The drawn core alone passes DRC (KLayout and Magic), LVS and `decision_time_core` (3.73 ns worst,
+ss_hot) in `signoff/core.toml`. The extracted core has about 38% less calibration gain (k_cal) than
+its schematic, mostly from the wiring on its integration nodes, which shrinks the calibration range
+(see the design notes). The crossings of the specification's ranges (`make crossings`, run on the
+schematic before the core was drawn into every bench) are tabled in `doc/design_notes.rst`. The
+open items and their reasons are in `signoff/pending`, and the failures met on the way are in
+`doc/design_notes.rst`.
 
 ## Getting started
 
@@ -66,8 +70,9 @@ make test     # checks the tools, builds everything, runs the own tests and `sig
 ```
 
 `make` builds the sequencer and scan tester for d_cosim and runs about 2,000 clock cycles of the
-whole circuit (about half an hour), printing a line at each start and at the end of each
-measurement period, and then the figure beside its row of the results table.
+whole circuit, printing a line at each start and at the end of each measurement period, and then
+the figure beside its row of the results table. It has not been timed on the extracted core; the
+sign-off run's conversion benches, about 1,370 cycles each, took 33 and 34 minutes.
 
 `make test` checks first that every tool is there (`make tools`) and stops with a hint where one
 is missing. It needs GNU make, g++, patch, ngspice 45 (with d_cosim and `vlnggen`), Verilator 5,
