@@ -50,7 +50,7 @@ transient.
 | decision_memory (project) | at most 10 uV | 1.48 (tt), 3.52 (ss_cold), 7.82 (ss_hot), 0.34 uV (ff_hot) | met |
 | noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 224 uV (ff_hot), 185 uV at tt; 357 mV (ss_cold); 151.5 uA (tt, calibration), 133.5 uA in measurement | met |
 | powerdown_current (stretch) | at most 100 nA | 931 nA (ff_hot, 85 C); 27 to 146 nA at the other corners | missed, stretch |
-CALRANGE_ROW
+| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 5.10 uV at ff_hot, but 3122 (tt), 2432 (ss_cold) and 6608 uV (ss_hot) after 256 decisions, from 20.45 to 20.61 mV in series with the input pair | missed at three corners, pending |
 | resolution, model_pump_step | 8 uV, 15% | model not built | pending |
 | logic_bench, logic_reset, flow rows | 0 | not built | pending |
 
