@@ -569,6 +569,14 @@ Calibration gain of the drawn core
    drawn yet. Runs with ngspice in copies of the run folder of ``signoff sim signoff/tsuba.toml
    decision --corner ss_hot`` and its .spiceinit, with the capacitors removed by a script.
 
+   The first sign-off run with the drawn core in every bench confirmed it: from 20.45 to 20.61 mV
+   before calibration, the calibration-range bench read 5.10 uV at ff_hot (where vdd, and with it
+   delta, is largest) but 3122, 2432 and 6608 uV at tt, ss_cold and ss_hot after 256 decisions.
+   The whole-circuit benches, which calibrate only 64 decisions, still read 64 of 64 everywhere,
+   but three of their sixteen conversions and both negative conversions of the conversion bench
+   ended with the range flag set, because the 16 fine decisions of their short start did not
+   reverse. ``cal_range`` is listed in ``signoff/pending``.
+
 Crossings
 ---------
 
@@ -626,6 +634,15 @@ whole-circuit benches. The run is still over the budget of 60 minutes and the ai
 ``ci_time`` stays in ``signoff/pending``. The next levers are the offset bench's cost a cycle
 (fewer devices in latch_out and the tap network's decode) and the calibration-range bench's
 tolerance, which doubles its time points.
+
+With every bench on the extracted core, the first clean-clone ``.ci/run`` took 78.9 minutes of
+wall time. Its CPU time by bench: offset 289 CPU-minutes (7.4 to 11.1 a run), calibration range
+64 (about 16 a run on a machine that was emptying), memory 12, drift 12, while the eight
+whole-circuit runs took 9 to 11 minutes each and the two conversion runs 33 and 34 (wall time
+from their run folders, as the stop condition leaves no CPU count). The whole-circuit benches now
+hold the scan tester's reset for 16 cycles instead of 40 (the supply ramps in 100 ns and the
+sensor stays powered down until start), which ends each run 240 ns earlier; ss_cold read 64 of
+64 at both signs with it on the schematic. ``ci_time`` stays in ``signoff/pending``.
 
 Solver settings tried for the budget
    On the first 2,100 ns of the offset deck at tt (the preset and 60 decisions) ngspice took
