@@ -573,7 +573,7 @@ Calibration gain of the drawn core
    before calibration, the calibration-range bench read 5.10 uV at ff_hot (where vdd, and with it
    delta, is largest) but 3122, 2432 and 6608 uV at tt, ss_cold and ss_hot after 256 decisions.
    The whole-circuit benches, which calibrate only 64 decisions, still read 64 of 64 everywhere,
-   but three of their sixteen conversions and both negative conversions of the conversion bench
+   but two of their sixteen conversions and both negative conversions of the conversion bench
    ended with the range flag set, because the 16 fine decisions of their short start did not
    reverse. ``cal_range`` is listed in ``signoff/pending``.
 
