@@ -196,9 +196,11 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
        bench started beyond the range and pumped back towards vmid, the easy direction.
      - Serious
      - A coarse pump that reaches 21.9 to 39.8 mV in 192 decisions from preset over the corners,
-       and a range bench that starts from preset with 20.5 mV built into the input pair.
+       and a range bench that starts from preset with 20.5 mV in series with the input pair.
      - ``calrange`` bench with the ``cal_range`` and ``cal_range_start`` project rows at every
-       corner in ``signoff/tsuba.toml``.
+       corner in ``signoff/tsuba.toml``. The drawn core's lower calibration gain leaves the range
+       short at tt, ss_cold and ss_hot, listed as ``tsuba:spec:cal_range`` in
+       ``signoff/pending``.
    * - W4
      - dec feeds the sequencer's xor, adder and state logic directly; with a 4 ns input delay the
        worst setup slack was -3.89 ns at the slow corner.
@@ -227,7 +229,8 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - A budget built bench by bench from measured costs, with the plan's levers: no clocked
        preset, trip points by successive approximation, controls from sources, and the cheapest
        solver settings that pass the convergence check.
-     - The budget table in ``doc/design_notes.rst`` and the CI run's own time.
+     - The budget table in ``doc/design_notes.rst`` and the CI run's own time, still over the
+       budget (``ci_time`` in ``signoff/pending``).
    * - W8
      - Decisions 1, 0, 1, 1, 1, ... stop a later calibration period after 32 with the flag clear.
      - Minor
