@@ -642,7 +642,8 @@ whole-circuit runs took 9 to 11 minutes each and the two conversion runs 33 and 
 from their run folders, as the stop condition leaves no CPU count). The whole-circuit benches now
 hold the scan tester's reset for 16 cycles instead of 40 (the supply ramps in 100 ns and the
 sensor stays powered down until start), which ends each run 240 ns earlier; ss_cold read 64 of
-64 at both signs with it on the schematic. ``ci_time`` stays in ``signoff/pending``.
+64 at both signs with it on the schematic. The second clean-clone run, with the same cells, took
+72.7 minutes. ``ci_time`` stays in ``signoff/pending``.
 
 Solver settings tried for the budget
    On the first 2,100 ns of the offset deck at tt (the preset and 60 decisions) ngspice took
