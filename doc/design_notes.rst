@@ -577,6 +577,11 @@ Calibration gain of the drawn core
    ended with the range flag set, because the 16 fine decisions of their short start did not
    reverse. ``cal_range`` is listed in ``signoff/pending``.
 
+   The solver checks behind the offset, calibration-range and memory benches were all run on the
+   schematic core (the range check with its old threshold-shift offset). None is repeated on the
+   extracted core or the series-offset frame yet, so their figures above rest on settings shown
+   converged for another netlist (``extracted_tolerance`` in ``signoff/pending``).
+
 Crossings
 ---------
 
