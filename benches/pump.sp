@@ -28,7 +28,7 @@ XB4 clk clk_mid vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 a
 * twelve decisions, with every control changing 1 ns after a falling edge. A fine block forces
 * for 20 cycles instead of 2, because the fine pump's bias lines take about 100 ns to follow a
 * jump of the common mode at ss_cold. The blocks, by the time pump_en rises:
-*   1426 to 2066 ns   coarse, dec=0, both nodes at 0.504, 0.552, 0.600, 0.648 and 0.696 vdd
+*   1426 to 2066 ns   coarse, dec=0, both nodes at 0.44, 0.52, 0.60, 0.68 and 0.76 vdd
 *   2406 to 3766 ns   fine, the same
 *   3926, 4266 ns     coarse, then fine, dec=1 at vmid
 *   4606, 4766 ns     fine, dec=0 then dec=1, vcal_p - vcal_n = 0.2 V about vmid
@@ -61,17 +61,17 @@ Vpump pump_src 0 pwl(0 0
 Rpump pump_src pump_en 1k
 
 * bench-side storage levels, connected by ideal switches while the pump is idle
-Vset_p level_p 0 pwl(0 {0.504*vdd}
-+ 1560n {0.504*vdd} 1561n {0.552*vdd} 1720n {0.552*vdd} 1721n {0.600*vdd} 1880n {0.600*vdd}
-+ 1881n {0.648*vdd} 2040n {0.648*vdd} 2041n {0.696*vdd} 2200n {0.696*vdd} 2201n {0.504*vdd}
-+ 2540n {0.504*vdd} 2541n {0.552*vdd} 2880n {0.552*vdd} 2881n {0.600*vdd} 3220n {0.600*vdd}
-+ 3221n {0.648*vdd} 3560n {0.648*vdd} 3561n {0.696*vdd} 3900n {0.696*vdd} 3901n {0.600*vdd}
+Vset_p level_p 0 pwl(0 {0.440*vdd}
++ 1560n {0.440*vdd} 1561n {0.520*vdd} 1720n {0.520*vdd} 1721n {0.600*vdd} 1880n {0.600*vdd}
++ 1881n {0.680*vdd} 2040n {0.680*vdd} 2041n {0.760*vdd} 2200n {0.760*vdd} 2201n {0.440*vdd}
++ 2540n {0.440*vdd} 2541n {0.520*vdd} 2880n {0.520*vdd} 2881n {0.600*vdd} 3220n {0.600*vdd}
++ 3221n {0.680*vdd} 3560n {0.680*vdd} 3561n {0.760*vdd} 3900n {0.760*vdd} 3901n {0.600*vdd}
 + 4400n {0.600*vdd} 4401n {0.600*vdd + 0.1} 4900n {0.600*vdd + 0.1} 4901n {0.600*vdd})
-Vset_n level_n 0 pwl(0 {0.504*vdd}
-+ 1560n {0.504*vdd} 1561n {0.552*vdd} 1720n {0.552*vdd} 1721n {0.600*vdd} 1880n {0.600*vdd}
-+ 1881n {0.648*vdd} 2040n {0.648*vdd} 2041n {0.696*vdd} 2200n {0.696*vdd} 2201n {0.504*vdd}
-+ 2540n {0.504*vdd} 2541n {0.552*vdd} 2880n {0.552*vdd} 2881n {0.600*vdd} 3220n {0.600*vdd}
-+ 3221n {0.648*vdd} 3560n {0.648*vdd} 3561n {0.696*vdd} 3900n {0.696*vdd} 3901n {0.600*vdd}
+Vset_n level_n 0 pwl(0 {0.440*vdd}
++ 1560n {0.440*vdd} 1561n {0.520*vdd} 1720n {0.520*vdd} 1721n {0.600*vdd} 1880n {0.600*vdd}
++ 1881n {0.680*vdd} 2040n {0.680*vdd} 2041n {0.760*vdd} 2200n {0.760*vdd} 2201n {0.440*vdd}
++ 2540n {0.440*vdd} 2541n {0.520*vdd} 2880n {0.520*vdd} 2881n {0.600*vdd} 3220n {0.600*vdd}
++ 3221n {0.680*vdd} 3560n {0.680*vdd} 3561n {0.760*vdd} 3900n {0.760*vdd} 3901n {0.600*vdd}
 + 4400n {0.600*vdd} 4401n {0.600*vdd - 0.1} 4900n {0.600*vdd - 0.1} 4901n {0.600*vdd})
 Vforce force 0 pwl(0 0
 + 1406n 0 1406.1n 1 1426n 1 1426.1n 0 1566n 0 1566.1n 1 1586n 1 1586.1n 0 1726n 0 1726.1n 1

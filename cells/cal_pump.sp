@@ -32,12 +32,14 @@ XIJ3 dn_t dn_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218
 XIJ4 dn_t dn_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reference divider
-* vhi, vmid and vlo at 0.72, 0.60 and 0.48 of vdd, 225 kOhm for 8 uA
+* vhi, vmid and vlo at 0.80, 0.60 and 0.40 of vdd, 225 kOhm for 8 uA. delta = 0.2 vdd sets the
+* coarse pump's end of range: at 0.12 vdd the drawn core's k_cal of 0.052 at ss_hot left 20 mV
+* beyond any alpha.
 XMH top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3.7 kOhm, counted in the top segment
-XR1 top vhi vss sky130_fd_pr__res_high_po_0p35 l=58.67
-XR2 vhi vmid vss sky130_fd_pr__res_high_po_0p35 l=26.17
-XR3 vmid vlo vss sky130_fd_pr__res_high_po_0p35 l=26.17
-XR4 vlo bottom vss sky130_fd_pr__res_high_po_0p35 l=105.6
+XR1 top vhi vss sky130_fd_pr__res_high_po_0p35 l=40.55
+XR2 vhi vmid vss sky130_fd_pr__res_high_po_0p35 l=44.27
+XR3 vmid vlo vss sky130_fd_pr__res_high_po_0p35 l=44.27
+XR4 vlo bottom vss sky130_fd_pr__res_high_po_0p35 l=87.5
 XMF bottom en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.0 kOhm, counted in the bottom segment
 XCH vhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds vhi within a few mV while a coarse pump charges
 XCL vlo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -70,9 +72,9 @@ XCA1 cm_hi vcal_p tail_a vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as
 XCA2 cm_lo vmid tail_a vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB1 cm_hi vcal_n tail_b vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB2 cm_lo vmid tail_b vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL cm_lo cm_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2.55 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 $ 6 source widths, 0.08 uA a source; lvt keeps the pair drains above their tails at ss_cold
-XPH cm_hi cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2.55 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
-XPT nsnk cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.78 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ 0.15 uA, so a sink carries 0.93 of a source's current, which balances their charges at vmid
+XPL cm_lo cm_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 4 source widths, 0.12 uA a source; lvt keeps the pair drains above their tails at ss_cold. Wider fine sources kick this line harder and left up and down steps 25 to 50% apart
+XPH cm_hi cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XPT nsnk cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.78 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ 0.23 uA, so a sink carries 0.93 of a source's current, which balances their charges at vmid
 XNS nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two sink widths, for a faster bias line
 XDL cm_lo vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the bias lines against the kick of each fine pulse
 XDS nsnk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -89,22 +91,22 @@ XSP3 preset_mid_p preset vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 
 XSP4 preset_mid_p preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * coarse pump: charge to vhi or vlo, then share with the storage
-XXP pump_p vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11 fF and 3 fF of switches; alpha 0.0053 at tt, 0.0029 to 0.0057 over the corners as the share settles
-XHP1 pump_p chg_up vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, for the least junction charge on the pump
-XHP2 pump_p chg_up_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLP1 pump_p chg_dn vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLP2 pump_p chg_dn_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP1 vcal_p share_t share_mid_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series; narrow for the least channel charge on the storage
-XTP2 vcal_p share_b share_mid_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP3 share_mid_p share_t pump_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP4 share_mid_p share_b pump_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXP pump_p vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ 17 fF and 4.5 fF of switches; alpha 0.0070 up and 0.0080 down at tt, 0.0052 to 0.0088 over the corners as the share settles
+XHP1 pump_p chg_up vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 1.5 times minimum with the capacitor, so it charges as far as the 11 fF one did
+XHP2 pump_p chg_up_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XLP1 pump_p chg_dn vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XLP2 pump_p chg_dn_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XTP1 vcal_p share_t share_mid_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ two in series, as narrow as settles the 17 fF share within the 1.5 ns pulse at ss_hot
+XTP2 vcal_p share_b share_mid_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XTP3 share_mid_p share_t pump_p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XTP4 share_mid_p share_b pump_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * Fine pump: a current source and a sink whose source ends are the local inverters' outputs.
 * Each idles with its source at the opposite rail, so the long device is off, and no node on
 * the storage is reset to a reference: the charge does not depend on vcal. Do not insert a
 * switch between the inverter and the long device. Its gate kick lands on the floating node
 * between them and then flows into the storage.
-XFSP vcal_p cm_lo up_t vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.08 uA for the 1.5 ns pulse, 0.12 fC at tt (0.06 to 0.18 over the corners), 19 times below a coarse step
+XFSP vcal_p cm_lo up_t vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.12 uA for the 1.5 ns pulse, 0.16 fC at tt (0.07 to 0.27 over the corners), 33 times below a coarse step at tt (23 to 47)
 XFKP vcal_p nsnk dn_b vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * n side, as the p side
@@ -115,15 +117,15 @@ XSN2 vcal_n preset_b preset_mid_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0
 XSN3 preset_mid_n preset vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN4 preset_mid_n preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XXN pump_n vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XHN1 pump_n chg_dn vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHN2 pump_n chg_dn_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN1 pump_n chg_up vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLN2 pump_n chg_up_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN1 vcal_n share_t share_mid_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN2 vcal_n share_b share_mid_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN3 share_mid_n share_t pump_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN4 share_mid_n share_b pump_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN pump_n vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+XHN1 pump_n chg_dn vhi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XHN2 pump_n chg_dn_b vhi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XLN1 pump_n chg_up vlo vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XLN2 pump_n chg_up_b vlo vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XTN1 vcal_n share_t share_mid_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XTN2 vcal_n share_b share_mid_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XTN3 share_mid_n share_t pump_n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XTN4 share_mid_n share_b pump_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 XFSN vcal_n cm_lo dn_t vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFKN vcal_n nsnk up_b vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
