@@ -19,14 +19,31 @@
 .param rseg_ohm=2
 .func at(c) { t_clock + c * 10n - 5n }
 
-Vclock clock_source 0 pulse(0 {vdd} {t_clock} 100p 100p 4.9n 10n)
+* Coarse reach, after decision 305 where reach=1: with the clock held from decision 306 to 449,
+* preset again, then 192 coarse decisions (452 to 643) with reach_force at the input. The offset
+* deck ends before decision 306.
+.param reach=0
+.param reach_force=0
+.param t_reach_preset={at(310)}
+
+Vclock_run clock_source clock_late pulse(0 {vdd} {t_clock} 100p 100p 4.9n 10n {run_cycles})
+Vclock_late clock_late 0 pulse(0 {vdd} {t_restart} 100p 100p 4.9n 10n)
 Vbias_on bias_on 0 {vdd}
 Ven en_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
-Vpreset preset_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0)
+Vpreset preset_a 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0)
 Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0
 + {at(22)} 0 {at(22) + 100p} {vdd} {at(282)} {vdd} {at(282) + 100p} 0)
-Vpump pump_en_s 0 pwl(0 0 {at(26)} 0 {at(26) + 100p} {vdd} {at(282)} {vdd} {at(282) + 100p} 0)
-Vfine fine_s 0 pwl(0 0 {at(218)} 0 {at(218) + 100p} {vdd})
+Vpump pump_en_a 0 pwl(0 0 {at(26)} 0 {at(26) + 100p} {vdd} {at(282)} {vdd} {at(282) + 100p} 0)
+Vfine fine_a 0 pwl(0 0 {at(218)} 0 {at(218) + 100p} {vdd})
 Vchop chop_s 0 0
-Vforce force 0 0
+
+* the reach phase, added in series
+Vpreset_reach preset_s preset_a pwl(0 0 {t_reach_preset} 0 {t_reach_preset + 100p} {reach * vdd}
++ {t_reach_preset + 1280n} {reach * vdd} {t_reach_preset + 1280.1n} 0)
+Vpump_reach pump_en_s pump_en_a pwl(0 0 {at(452)} 0 {at(452) + 100p} {reach * vdd} {at(644)} {reach * vdd}
++ {at(644) + 100p} 0)
+Vfine_reach fine_s fine_a pwl(0 0 {at(446)} 0 {at(446) + 100p} {-reach * vdd} {at(644)} {-reach * vdd}
++ {at(644) + 100p} 0)
+Vforce force 0 pwl(0 0 {at(446)} 0 {at(446) + 100p} {reach * reach_force} {at(646)} {reach * reach_force}
++ {at(646) + 100p} 0)
 .include benches/trip_search.sp

@@ -19,6 +19,12 @@ abs:K and signed:K give window K's trip point in uV, absdiff:K:L the distance be
 points, kcal:K:L the trip-point move over the storage move from window K to L, storage_uv:K:L the
 storage move from K to L in uV, and drift:J:K:L the magnitude of kcal:J:K times storage_uv:K:L.
 In storage_uv and drift the last window may be named tail: the decisions after the last window.
+
+reach:K:SKIP:COUNT reads a run after the last window in which the input is held and the pump runs:
+of the decisions there, the first SKIP are passed over, and the next COUNT must start one way and
+turn back at least once. A turn shows that the trip point has crossed the held input, so the
+calibration has moved the trip point from window K to that input, and the figure is the distance
+between them. A run that never turns fails: it never reached the input.
 """
 
 import math
@@ -133,8 +139,9 @@ def edges_and_period(times, clock, threshold):
 
 
 def read_record(path, vdd):
-    """Each window's trip point with its mean storage difference where the record has one, and
-    the median storage difference over the decisions after the last window (None if too few)."""
+    """Each window's trip point with its mean storage difference where the record has one, the
+    median storage difference over the decisions after the last window (None if too few), and the
+    input and outcome of each decision after the last window."""
     times, clock, dec, vin, marker, storage = record_columns(
         path, ("v(clk)", "v(dec)", "v(tap_a,tap_b)", "v(window)"), optional=(STORAGE,))
 
@@ -175,17 +182,44 @@ def read_record(path, vdd):
 
     tail = None
     spans = windows(times, marker, threshold)
+    held = [(value_at(times, vin, edge), value_at(times, dec, edge + 0.5 * period) > threshold)
+            for edge in edges if spans and edge > spans[-1][1] and edge + 0.5 * period <= times[-1]]
     if storage is not None and spans:
         # the median, so the kick that a clock restart puts on the storage at its first edge
         # does not count
         after = sorted(value_at(times, storage, edge) for edge in edges if edge > spans[-1][1])
         if len(after) >= 4:
             tail = after[len(after) // 2]
-    return trips, tail
+    return trips, tail, held
 
 
-def figure(rule, trips, storage=None, tail=None):
+def reach(rule, trips, held):
     parts = rule.split(":")
+    if len(parts) != 4:
+        raise TripError(f"rule {rule} is not reach:K:SKIP:COUNT")
+    try:
+        start, skip, count = (int(part) for part in parts[1:])
+        origin = trips[start]
+    except (IndexError, ValueError):
+        raise TripError(f"rule {rule} names a window or a count that is not there")
+    run = (held or [])[skip:skip + count]
+    if len(run) < count:
+        raise TripError(f"rule {rule}: {len(run)} decisions after the last window, {count} wanted")
+    inputs = sorted(level for level, _ in run)
+    target = inputs[len(inputs) // 2]
+    if inputs[-1] - inputs[0] > 0.1 * abs(target - origin):
+        raise TripError(f"rule {rule}: the input is not held through the run")
+    outcomes = [one for _, one in run]
+    if all(one == outcomes[0] for one in outcomes):
+        raise TripError(f"rule {rule}: the {count} decisions never turn, so the pump fell short of "
+                        f"the {abs(target - origin) * 1e6:.0f} uV asked for")
+    return abs(target - origin) * 1e6
+
+
+def figure(rule, trips, storage=None, tail=None, held=None):
+    parts = rule.split(":")
+    if parts[0] == "reach":
+        return reach(rule, trips, held)
     tail_named = parts[-1] == "tail" and parts[0] in ("storage_uv", "drift")
     indices = parts[1:-1] if tail_named else parts[1:]
     try:
@@ -219,8 +253,8 @@ def figure(rule, trips, storage=None, tail=None):
             if parts[0] == "kcal":
                 return gain
             return abs(gain * (levels[2] - levels[1])) * 1e6
-    raise TripError(f"rule {rule} is not abs:K, signed:K, absdiff:K:L, kcal:K:L, storage_uv:K:L "
-                    f"or drift:J:K:L")
+    raise TripError(f"rule {rule} is not abs:K, signed:K, absdiff:K:L, kcal:K:L, storage_uv:K:L, "
+                    f"drift:J:K:L or reach:K:SKIP:COUNT")
 
 
 def main(arguments):
@@ -228,13 +262,13 @@ def main(arguments):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if not arguments:
         raise TripError("no figures named")
-    found, tail = read_record(os.path.join(folder, "trip.dat"), vdd)
+    found, tail, held = read_record(os.path.join(folder, "trip.dat"), vdd)
     trips = [trip for trip, _ in found]
     storage = [level for _, level in found]
     figures = []
     for argument in arguments:
         name, _, rule = argument.partition("=")
-        value = figure(rule, trips, storage, tail)
+        value = figure(rule, trips, storage, tail, held)
         if not math.isfinite(value):
             raise TripError(f"{name} is not finite")
         figures.append(f"{name} = {value:.5g}" if rule.startswith("kcal") else f"{name} = {value:.2f}")

@@ -221,7 +221,7 @@ def tail_record(path, hold, tail_cycles):
 def test_drift_to_the_decisions_after_the_last_window(tmp_path, hold, drift):
     data = tmp_path / "trip.dat"
     tail_record(data, hold, 10)
-    found, tail = trip.read_record(str(data), VDD)
+    found, tail, _ = trip.read_record(str(data), VDD)
     trips = [value for value, _ in found]
     levels = [level for _, level in found]
     assert tail == pytest.approx(0.0074 + hold, abs=1e-12)
@@ -232,7 +232,7 @@ def test_drift_to_the_decisions_after_the_last_window(tmp_path, hold, drift):
 def test_tail_needs_decisions_after_the_last_window(tmp_path):
     data = tmp_path / "trip.dat"
     tail_record(data, -130e-6, 2)
-    found, tail = trip.read_record(str(data), VDD)
+    found, tail, _ = trip.read_record(str(data), VDD)
     assert tail is None
     with pytest.raises(trip.TripError, match="after the last window"):
         trip.figure("drift:0:1:tail", [value for value, _ in found], [level for _, level in found], tail)
@@ -262,3 +262,86 @@ def test_command_line_prints_gain_and_drift(tmp_path):
                             capture_output=True, text=True, check=True)
     assert result.stdout.split("\n")[:3] == ["kcal = -0.076923", "storage_change_uv = -130.00",
                                             "drift_uv = 10.00"]
+
+
+def cycles_record(path, cycles):
+    """One (input, decision, inside a window) triple for each clock cycle, after one period with
+    the clock held low, as the benches hold it through the preset."""
+    lines = ["time v(clk) v(dec) v(tap_a,tap_b) v(window)"]
+    for index in range(int((len(cycles) + 2) * PERIOD / STEP)):
+        time = index * STEP - PERIOD
+        if time < 0:
+            lines.append(f"{index * STEP:.6e} 0.000 0.000 0.000000e+00 0.000")
+            continue
+        position = min(int((time + 0.5 * PERIOD) // PERIOD), len(cycles) - 1)
+        decided = int((time - 2e-9) // PERIOD)
+        vin, _, inside = cycles[position]
+        dec = VDD if 0 <= decided < len(cycles) and cycles[decided][1] else 0.0
+        clock = VDD if time % PERIOD < 0.5 * PERIOD else 0.0
+        lines.append(f"{index * STEP:.6e} {clock:.3f} {dec:.3f} {vin:.6e} {VDD if inside else 0.0:.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def reach_cycles(start, held, outcomes):
+    """A window with its trip point 12.5 uV below start, then one decision for each outcome with
+    the input held."""
+    staircase = [-100e-6 + 25e-6 * k for k in range(8)]
+    cycles = [(start + step, k >= 4, True) for k, step in enumerate(staircase)]
+    cycles += [(held, bool(one), False) for one in outcomes]
+    return cycles + [(held, False, False)]
+
+
+# 26 decisions one way, then turning back about the held input every fifth decision
+TURNING = [0] * 2 + [0] * 24 + [0, 0, 0, 0, 1] * 2
+
+
+@pytest.mark.parametrize("start, held, outcomes", [(20e-3, -10e-3, TURNING),
+                                                   (-10e-3, 20e-3, [1 - one for one in TURNING])])
+def test_reach_to_the_held_input_both_ways(tmp_path, start, held, outcomes):
+    data = tmp_path / "trip.dat"
+    cycles_record(data, reach_cycles(start, held, outcomes))
+    found, tail, run = trip.read_record(str(data), VDD)
+    trips = [value for value, _ in found]
+    assert trips == [pytest.approx(start - 12.5e-6, abs=1e-9)]
+    expected = abs(held - start + 12.5e-6) * 1e6
+    assert trip.figure("reach:0:2:34", trips, None, None, run) == pytest.approx(expected, abs=1e-3)
+    assert expected == pytest.approx(29987.5 if start > 0 else 30012.5, abs=1e-3)
+
+
+def test_reach_that_never_turns_fails(tmp_path):
+    data = tmp_path / "trip.dat"
+    cycles_record(data, reach_cycles(20e-3, -10e-3, [0] * 36))
+    found, tail, run = trip.read_record(str(data), VDD)
+    with pytest.raises(trip.TripError, match="never turn, so the pump fell short of the 29988 uV"):
+        trip.figure("reach:0:2:34", [value for value, _ in found], None, None, run)
+    # a turn among the passed-over decisions does not count
+    cycles_record(data, reach_cycles(20e-3, -10e-3, [1] + [0] * 35))
+    found, tail, run = trip.read_record(str(data), VDD)
+    with pytest.raises(trip.TripError, match="never turn"):
+        trip.figure("reach:0:2:34", [value for value, _ in found], None, None, run)
+
+
+def test_reach_fails_on_a_short_run_a_moving_input_or_a_bad_rule(tmp_path):
+    data = tmp_path / "trip.dat"
+    cycles_record(data, reach_cycles(20e-3, -10e-3, TURNING))
+    found, tail, run = trip.read_record(str(data), VDD)
+    trips = [value for value, _ in found]
+    with pytest.raises(trip.TripError, match="36 decisions after the last window, 192 wanted"):
+        trip.figure("reach:0:2:192", trips, None, None, run)
+    with pytest.raises(trip.TripError, match="is not reach"):
+        trip.figure("reach:0:2", trips, None, None, run)
+    with pytest.raises(trip.TripError, match="not there"):
+        trip.figure("reach:1:2:34", trips, None, None, run)
+    moving = [(-10e-3 + 1e-3 * k, one) for k, (_, one) in enumerate(run)]
+    with pytest.raises(trip.TripError, match="not held"):
+        trip.figure("reach:0:2:34", trips, None, None, moving)
+
+
+def test_command_line_prints_reach(tmp_path):
+    cycles_record(tmp_path / "trip.dat", reach_cycles(20e-3, -10e-3, TURNING))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/trip.py"), "offset_start_uv=abs:0",
+                             "reach_uv=reach:0:2:34"],
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["offset_start_uv = 19987.50", "reach_uv = 29987.50"]
