@@ -32,7 +32,7 @@ Vpreset preset_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_
 Vcal cal_s 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_preset_end} {vdd} {t_preset_end + 100p} 0)
 
 * 16 pumped decisions forced one way by 2 mV at the input move the trip point for the calibration
-* gain. fine is high, but the pump in the analog top has one capacitor yet, so these are its steps.
+* gain. fine is high, so these are fine steps.
 Vpump pump_en_s 0 pwl(0 0 {at(22)} 0 {at(22) + 100p} {vdd} {at(38)} {vdd} {at(38) + 100p} 0)
 Vfine fine_s 0 {vdd}
 Vforce force 0 pwl(0 0 {at(22)} 0 {at(22) + 100p} 2m {at(38)} 2m {at(38) + 100p} 0)

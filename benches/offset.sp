@@ -4,7 +4,9 @@
 .include benches/control_frame.sp
 .include benches/offset_frame.sp
 
-.options trtol=1 klu
+* At trtol=1 alone a run at ss_cold moved by up to 31 uV after calibration at reltol=1e-4, and
+* reltol=1e-4 moves by at most 3.4 uV at 1e-5.
+.options reltol=1e-4 trtol=1 klu
 
 .control
 save clk dec window tap_a tap_b xdut.vcal_p xdut.vcal_n
