@@ -331,7 +331,9 @@ Offset bench tolerance at ss_cold
    bench keeps ``trtol=1`` (the check at tt passed, and 32 runs at twice the cost would not fit the
    CI), so at ss_cold its figures carry up to about 40 uV of solver error, and
    ``signoff/pending`` lists it (``offset_tolerance_ss_cold``). Shown by ``signoff sim
-   signoff/tsuba.toml offset --corner ss_cold --samples 6`` with the deck's options changed.
+   signoff/tsuba.toml offset --corner ss_cold --samples 6`` with the deck's options changed. The
+   same check on the drawn core ("Solver checks on the drawn core") moved the bench to
+   ``reltol=1e-4``.
 
 Calibration-range bench tolerance
    The calibration-range deck was rerun at ``reltol=1e-5 trtol=1`` against the sign-off run's
@@ -580,7 +582,125 @@ Calibration gain of the drawn core
    The solver checks behind the offset, calibration-range and memory benches were all run on the
    schematic core (the range check with its old threshold-shift offset). None is repeated on the
    extracted core or the series-offset frame yet, so their figures above rest on settings shown
-   converged for another netlist (``extracted_tolerance`` in ``signoff/pending``).
+   converged for another netlist (``extracted_tolerance`` in ``signoff/pending``). They were
+   repeated later ("Solver checks on the drawn core").
+
+Coarse reach of the drawn core
+   The calibration pair cannot carry the reach: a wider pair lowers k_cal (see the review), and
+   with the 0.12 vdd delta of the first pump the storage difference can never exceed 0.39 V at
+   1.62 V, which at the drawn core's small-signal k_cal of 0.052 (ss_hot) is 20.2 mV before the
+   pump has slowed at all. delta is therefore now 0.2 vdd (vhi, vmid and vlo at 0.80, 0.60 and
+   0.40 of vdd), the coarse capacitor 17 fF in place of 11 fF with share and charge switches 1.5
+   times wider, and the fine charge 1.4 times larger so that 64 fine decisions still walk more than
+   one coarse step. The attempts, with ``benches/pump.sp`` (schematic, reltol 1e-5) at the four
+   corners, each named by what changed from the first pump:
+
+   =========================================  ====================================================
+   attempt                                    result
+   =========================================  ====================================================
+   delta 0.2 vdd, 17 fF, fine sources W=0.63  the divider put vmid 6 mV under the preset driver's
+                                              level (preset error 5.7 mV at tt), so its resistors
+                                              were recomputed from the kit's sheet and end
+                                              resistance
+   as above, divider mended                   cal_range 30.8, 5.9, 3.3 and 2.6 uV at tt, ss_cold,
+                                              ss_hot and ff_hot (extracted), but the fine up and
+                                              down steps at vmid 24 to 52% apart, because the
+                                              wider sources kick their bias lines harder
+   fine sources L=2.67 instead of W=0.63      steps 10 to 12% apart, and the fine pump leaks
+                                              towards vmid more (f 0.019 at ss_cold)
+   fine mirror diodes W=1.7 instead of 2.55   steps 3 to 7% apart, f 0.005 to 0.013 (chosen)
+   delta 0.2 or 0.18 vdd, 23 fF, W=0.84       a coarse step of 410 uV at ss_cold, which 64 fine
+                                              decisions walk only 1.1 times
+   =========================================  ====================================================
+
+   Steps at vmid, up and down, in uV of storage, and input-referred with the decision bench's
+   k_cal of the extracted core (0.0474, 0.0938, 0.0521 and 0.0534):
+
+   ========  ===================  ====================  =================  =================  ========
+   corner    coarse up / down     alpha up / down       fine up / down     input, coarse /    64 fine
+                                                                           fine (uV)          / coarse
+   ========  ===================  ====================  =================  =================  ========
+   tt        2511 / 2894          0.0070 / 0.0080       83.8 / 80.8        256 / 7.8          1.95
+   ss_cold   1719 / 1687          0.0053 / 0.0052       36.9 / 35.8        320 / 6.8          1.37
+   ss_hot    1970 / 2196          0.0061 / 0.0068       52.5 / 48.8        217 / 5.3          1.56
+   ff_hot    2871 / 3488          0.0073 / 0.0088       140.1 / 130.8      340 / 14.5         2.73
+   ========  ===================  ====================  =================  =================  ========
+
+   The coarse-to-fine ratio is 23 to 47 (33 at tt), and the fine step stays under 25 uV at
+   every corner. The cal_pump supply rises from 11.1 to 11.2 uA idle and from 13.0 to 13.7 uA
+   while the coarse pump runs at tt.
+
+   With it, ``signoff sim signoff/tsuba.toml calrange`` on the extracted core read 7.7, 3.4, 21.1
+   and 32.2 uV after calibration at tt, ss_cold, ss_hot and ff_hot, from 20.45 to 20.61 mV
+   (before the reach run was added to the bench), against 3122, 2432, 6608 and 5.1 uV with the
+   first pump. The storage then stands 0.18 V (ss_cold) to 0.32 V (tt) apart.
+
+Measuring the reach
+   The calibration-range bench now also measures the coarse reach. After its calibration it holds
+   the clock for 1.44 us, presets the storage again and runs 192 coarse decisions from there with
+   an input held at the taps. Held 100 mV the other way, so that every decision would go one way,
+   the run showed what the drawn latch does far off balance. At ss_cold the storage stopped at
+   0.372 V, where the decisions no longer resolved and so no longer pumped, and a trip-point search
+   that followed read dec stuck at 1 from -6 mV to -25 mV, because its update came before the slow
+   latch had decided. At tt one decision turned at 0.51 V with the input still 100 mV away. The
+   correction is very far from linear in the storage difference there (the trip point moved by
+   about 110 mV at ss_cold for 0.37 V of storage, against 20.5 mV for 0.18 V), and the latch is
+   slow and keeps a memory of its last decision, which is the review's finding on the decision at
+   the edge of the reach. A search after a run that asked for about 30 mV also failed at three
+   corners (the staircase started above the trip point, or switched three times over 32 uV).
+
+   So the bench now asks for about 30 mV and searches nothing afterwards: 20.5 mV is built in and
+   -10 mV is set at the input (scaled by the corner's rail resistance, -8.8 to -14.0 mV). Once the
+   trip point has crossed the held input the decisions turn back and the pump dithers about it, so
+   a turn within the 192 decisions shows that the coarse pump reached the distance between the
+   first trip point and the held input, which ``trip.py`` prints as ``reach_uv``. A run that never
+   turns gives no figure. The project row ``cal_reach`` holds it to at least 25 mV. On the records
+   of the run above, cut before its search, the rule read 30.6, 29.9, 34.6 and 30.5 mV at tt,
+   ss_cold, ss_hot and ff_hot, every run turning back. The printed figure is therefore the demand
+   where it is met, and the pump's own reach, measured with the input 100 mV away, is larger. The
+   reach adds 195 decisions and a 1.44 us hold with the clock stopped to each of the four runs.
+
+Solver checks on the drawn core
+   Every tenfold check was repeated on the extracted core with the final pump, in copies of the
+   tree with one options line changed (``signoff sim signoff/tsuba.toml BENCH --corner C``).
+
+   The offset bench at ss_cold, samples 1 to 8, after calibration, in uV:
+
+   ========  ========  ===============  ===============  ===============
+   sample    raw (uV)  ``trtol=1``      ``reltol=1e-4``  ``reltol=1e-5``
+   ========  ========  ===============  ===============  ===============
+   1         813       32.47            11.15            11.15
+   2         1461      3.66             5.68             2.29
+   3         943       25.80            1.17             3.09
+   4         306       1.20             9.44             10.79
+   5         1283      18.44            10.15            10.48
+   6         771       3.90             5.77             3.89
+   7         2693      32.50            1.31             0.87
+   8         214       3.90             6.25             1.14
+   ========  ========  ===============  ===============  ===============
+
+   ``trtol=1`` alone, the bench's old setting, moved by up to 31.2 uV (sample 7) at reltol 1e-4,
+   over a tenth of the 250 uV row, as it had on the schematic. ``reltol=1e-4`` moved by at most
+   5.1 uV at 1e-5, so the offset deck now sets ``reltol=1e-4 trtol=1``. Its runs took about 159,000
+   time points against 67,000 at ``trtol=1`` and 327,000 at 1e-5, and 6 to 10 CPU-minutes each with
+   8 to 12 runs on the machine. The raw offsets moved by at most 14.7 uV.
+
+   The calibration-range bench at reltol 1e-5 against its own 1e-4 read 19.17 against 23.58 uV
+   after calibration at tt, 20.520 against 20.518 mV before, and a reach of 30.64 against 30.64 mV,
+   all well within a tenth of their rows, so ``reltol=1e-4`` stands. At ss_hot the 1e-5 run gave
+   no figure: its search after calibration read a 1 at -184 uV right after two decisions at
+   +16.6 and +5.4 mV, then 0 at every later input, so its staircase lay wholly below the trip
+   point. With the storage 0.28 V apart the drawn latch decides close to the search's update
+   time and keeps some 200 uV of its last large input, which the run at 1e-4 happened not to
+   meet (30.04 uV). It took 524,000 time points and 21 CPU-minutes.
+
+   The memory bench at ss_cold read 3.66 uV at reltol 1e-5 against 3.55 uV at its 1e-4. The drift
+   bench at ff_hot, samples 1 to 3, read 1.58, 0.42 and 1.94 uV at ``reltol=1e-4 trtol=1`` against
+   1.62, 0.43 and 1.91 uV at its ``trtol=1``, with k_cal of -0.054 to -0.057.
+
+   The whole-circuit bench with the new pump (``--samples 2`` at ss_cold and tt) read 64 of 64 at
+   both signs, with the range flag set in one sample at each, because the short start's 16 fine
+   decisions walk only part of a coarse step.
 
 Crossings
 ---------

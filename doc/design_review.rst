@@ -195,12 +195,11 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - A single pump with alpha 0.0025 reaches about 16 mV at tt in 256 decisions, and the range
        bench started beyond the range and pumped back towards vmid, the easy direction.
      - Serious
-     - A coarse pump that reaches 21.9 to 39.8 mV in 192 decisions from preset over the corners,
-       and a range bench that starts from preset with 20.5 mV in series with the input pair.
-     - ``calrange`` bench with the ``cal_range`` and ``cal_range_start`` project rows at every
-       corner in ``signoff/tsuba.toml``. The drawn core's lower calibration gain leaves the range
-       short at tt, ss_cold and ss_hot, listed as ``tsuba:spec:cal_range`` in
-       ``signoff/pending``.
+     - A coarse pump for the first 192 decisions, and a range bench that starts from preset with
+       20.5 mV in series with the input pair. On the drawn core the pump needed a wider delta and
+       a larger capacitor to keep its reach (D2).
+     - ``calrange`` bench with the ``cal_range``, ``cal_range_start`` and ``cal_reach`` project
+       rows at every corner in ``signoff/tsuba.toml``.
    * - W4
      - dec feeds the sequencer's xor, adder and state logic directly; with a 4 ns input delay the
        worst setup slack was -3.89 ns at the slow corner.
@@ -218,8 +217,8 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
        delta), which with noise leaves 0.46 sigma_n at a 12 mV offset, 280 to 330 uV at three
        sigma with the dither.
      - Serious
-     - A fine pump that moves a fixed charge (0.12 fC at tt), with a common-mode loop in place of
-       a reference, so f is zero.
+     - A fine pump that moves a fixed charge (0.16 fC at tt), with a common-mode loop in place of
+       a reference, so f is near zero (0.005 to 0.013 measured at 0.2 V of storage difference).
      - ``benches/pump.sp`` (step tables, idle cases); the model's check of the noisy residual
        is not built (``S1_noisy_calibration`` in ``signoff/pending``).
    * - W7
@@ -257,6 +256,87 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
        needs alpha near 0.0047 at tt and a fine-to-coarse ratio of at least 11 at ss_cold.
      - Minor
      - The coarse and fine pumps state alpha or the charge of each and their ratio beside the
-       devices (alpha 0.0053 at tt, 0.12 fC, a ratio of about 19).
+       devices (alpha 0.0070 up and 0.0080 down at tt, 0.16 fC, a ratio of 23 to 47 over the
+       corners).
      - ``cells/cal_pump.sp`` and ``benches/pump.sp``; the model's step tables wait for the
        model (``model`` in ``signoff/pending``).
+
+Review of the drawn core
+------------------------
+
+The sensor with its core drawn and extracted in every bench was read again with its cells, layout
+script, benches, sequencer, notes and pending list. The decision and drift benches were run at
+single corners in copies of the tree, one offset run at tt was profiled, and ``make`` was run on a
+fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The schematic core with 27 fF on each integration node, decision bench at ss_hot: a
+       calibration pair of W=8 gives k_cal 0.0325, W=4 gives 0.0428 and W=2 gives 0.0720. After
+       the edge the calibration nfets sit in triode under the input pair, and a wider pair lowers
+       the stack voltage that carries their control.
+     - Serious
+     - The wider pair is struck as a lever. The pair stays at two W=4 fingers a side, and the
+       reach comes from the pump (D2).
+     - The decision bench's ``kcal`` (0.0521 at ss_hot on the extracted core). No other width
+       was run here.
+   * - D2
+     - The range bench at ss_hot on the extracted core corrected 14.0 mV of 20.6 mV at k_cal
+       0.0521, and no wiring change brings the old pump to 20 mV there.
+     - Serious
+     - delta from 0.12 to 0.2 of vdd, the coarse capacitor from 11 to 17 fF with 1.5 times wider
+       share and charge switches, and the fine charge 1.4 times larger so that 64 fine decisions
+       still close a coarse step at every corner.
+     - ``calrange`` bench at every corner: ``cal_range``, ``cal_range_start`` and the printed
+       ``reach_uv``, measured by 192 coarse decisions forced one way from preset.
+   * - D3
+     - At ss_hot with 0.28 V between the storage nodes (the correction of about 19 mV) the
+       +/-100 uV decisions did not resolve within their cycles.
+     - Serious
+     - The decision bench also runs with the storage difference that cancels 20 mV, held to
+       4 ns by a project row.
+     - Not built yet, listed as ``D3_decision_at_reach`` in ``signoff/pending``.
+   * - D4
+     - The drawn latch's nodes carry 20 to 27 fF of wiring against 4 fF integration capacitors:
+       k_cal fell 38%, the decision at ss_hot takes 3.73 ns, and memory at ss_hot reads 9.3 to
+       10.8 uV over three samples. The latch input quads sit 1.64 um apart in centroid.
+     - Serious
+     - A compact two-dimensional latch beside the preamp pair's drains, every latch net under
+       10 fF, the input quads on one centroid.
+     - Not built yet, listed as ``D4_compact_latch`` in ``signoff/pending``.
+   * - D5
+     - At ff_hot, extracted, ready falls 0.70 ns after the falling edge at which the sequencer
+       samples it.
+     - Serious
+     - latch_out holds ready with dec through the low phase, and the flow's minimum input delay
+       takes the measured figure.
+     - Not built yet, listed as ``D5_ready_hold`` in ``signoff/pending``.
+   * - D6
+     - With the clock running and the pump idle at ff_hot the storage crept about 2.7 uV per
+       100 us input-referred, against 0.65 to 1.87 uV with the clock stopped.
+     - Minor
+     - The drift bench also runs 200 decisions with the clock running and the row takes the
+       larger figure.
+     - Not built yet, listed as ``D6_drift_clock_running`` in ``signoff/pending``.
+   * - D7
+     - CI cost follows the device count, and options changed after a ``stop`` do not reach the
+       resumed transient.
+     - Minor
+     - The CI run stays under 100 minutes on an idle 8-core machine, with 60 minutes as the aim.
+     - The CI run's own time, recorded in ``doc/design_notes.rst`` (``ci_time`` in
+       ``signoff/pending`` while it is over 60 minutes).
+   * - D8
+     - The fine pump's common-mode loop is a feedback amplifier with no stability case.
+     - Minor
+     - A bench that starts the storage common mode off vmid, at ss_cold and ff_hot, and prints
+       its time constant and overshoot, with project rows.
+     - Not built yet, listed as ``D8_cm_loop_stability`` in ``signoff/pending``. The smaller
+       mirror diodes that raised the fine charge 1.4 times raised this loop's gain with it.

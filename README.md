@@ -124,8 +124,9 @@ constant near 0.5 ns). The preamp is an nfet_01v8_lvt pair with its gates at the
 triode pfet loads. A replica finger stacked on a pfet diode biases the load gates so that the
 load drop stays near 0.3 V without an amplifier loop: 0.27 to 0.35 V and a gain of 7.6 to 9.3
 over tt, ss at 1.62 V (-40 and 85 C) and ff at 1.98 V (-40 and 85 C), from `benches/preamp_op.sp`
-run at each on the schematic of the first cut. With no feedback amplifier in the sensor, there is
-no stability or start-up row. The latch is a clocked cross-coupled latch whose input devices sit
+run at each on the schematic of the first cut. The one feedback amplifier in the sensor is the
+fine pump's common-mode loop (below). Its stability case is not built yet and stands in
+`signoff/pending` (`D8_cm_loop_stability`). The latch is a clocked cross-coupled latch whose input devices sit
 in series with calibration nfets driven by vcal_p and vcal_n; an SR latch holds dec through the
 reset phase and a `ready` flag says whether this evaluation resolved.
 
@@ -138,14 +139,18 @@ During calibration the taps are disconnected and both preamp inputs are clamped 
 copies of the pass switches, so the preamp sees the same source impedance as when it measures.
 After each decision the pulse generator fires in the clock's low phase, and the side whose path
 conducted more steps down. On the coarse pump (the first FIRST_CAL - FINE_LAST decisions after
-preset) a charge pulse takes an 11 fF capacitor to vmid + delta or vmid - delta (delta = 0.12
+preset) a charge pulse takes a 17 fF capacitor to vmid + delta or vmid - delta (delta = 0.2
 vdd), then a share pulse connects it to the 2 pF storage node, so each step is alpha (Vref -
-vcal) with alpha 0.0053 at tt. It reaches 21.9 to 39.8 mV at the input in 192 decisions over the
-corners. On the fine pump (the last FINE_LAST and every later period) a long pfet source and nfet
-sink move a fixed charge, 0.12 fC at tt, about 19 times below a coarse step and 6.4 to 19.8 uV at
-the input, with a common-mode loop in place of a reference. Nothing is pumped when the decision
-did not resolve (ready low). The latch's integration nodes are equalised through reset, so a
-decision leaves no kick on the preamp for the next one (decision memory 0.4 to 2.0 uV).
+vcal) with alpha 0.0070 up and 0.0080 down at tt (0.0052 to 0.0088 over the corners), 217 to
+340 uV at the input near balance. The wide delta gives the reach that the drawn core's lower
+calibration gain takes away: asked for about 30 mV, the 192 coarse decisions reach it at every
+corner. On the fine pump (the last FINE_LAST and every later period) a long pfet source and nfet
+sink move a fixed charge, 0.16 fC at tt, 23 to 47 times below a coarse step and 5.3 to 14.5 uV at
+the input, with a common-mode loop in place of a reference: a sense pair on each storage node
+compares it with vmid and sets the source and sink currents, so the storage common mode returns
+to vmid while the fine pump runs. Nothing is pumped when the decision did not resolve (ready
+low). The latch's integration nodes are equalised through reset, so a decision leaves little
+kick on the preamp for the next one (decision memory 0.3 to 7.8 uV on the extracted core).
 
 ## Sequencer (rtl/sequencer.sv)
 
