@@ -14,9 +14,8 @@ BENCH_RTL := benches/scan_tester.sv benches/bench_cosim.sv
 # The whole-circuit benches preset for 16 cycles (the driver charges the storage in about 5) and
 # calibrate 64 after it, the last 16 of them fine, which is a quarter of their cost. The 48 coarse
 # decisions reach about 9 mV or more at every corner, against 0.1 to 3.6 mV of offset over the
-# samples.
-# The 16 fine ones walk only part of a coarse step, so the range flag may end set; the fine
-# calibration periods between measurement periods close the rest.
+# samples. The 16 fine ones walk only part of a coarse step, so the range flag may end set, and
+# the fine calibration periods between measurement periods close the rest.
 # The offset bench keeps the full 128 and 256 with 64 fine, which the offset rows are stated for.
 SHORT_START := -GPRESET_CYCLES=16 -GFIRST_CAL=64 -GFINE_LAST=16
 
