@@ -41,23 +41,24 @@ transient.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 85.94 / 89.26% and 86.13 / 85.55% at +200 / -200 uV (tt, 2 samples) | met |
+| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 86.13 / 88.67% and 85.74 / 85.74% at +200 / -200 uV (tt, 2 samples) | met |
 | whole_circuit | at least 62 of 64 at +/-2 mV | 64 of 64 at every corner, 2 samples, both signs | met |
-| offset_after_cal | at most 250 uV | 3.28 to 20.49 uV at tt, 3.19 to 33.01 uV at ss_cold, 4.92 to 27.82 uV at ss_hot, 5.00 to 36.34 uV at ff_hot (8 samples each); tt sample 7 gives no figure (its window after calibration switches three times within 23.1 uV) | pending |
-| offset_before_cal (stretch) | reported | 0.16 to 1.66 mV at tt, 0.08 to 3.57 mV over every corner (8 samples each) | reported |
-| hold_drift | at most 20 uV | 0.65 to 1.87 uV (ff_hot, 3 samples) | met |
+| offset_after_cal | at most 250 uV | 0.39 to 11.76 uV at tt, 1.14 to 11.15 uV at ss_cold, 3.12 to 17.88 uV at ss_hot, 2.86 to 17.24 uV at ff_hot (8 samples each) | met |
+| offset_before_cal (stretch) | reported | 0.15 to 2.80 mV at tt, 0.09 to 3.60 mV over every corner (8 samples each) | reported |
+| hold_drift | at most 20 uV | 0.43 to 1.91 uV (ff_hot, 3 samples, clock stopped through the hold) | met |
 | decision_time | at most 4 ns | 3.73 ns (ss_hot), 2.26 ns at tt, 3.25 ns at ss_cold, 1.86 ns at ff_hot | met |
 | decision_memory (project) | at most 10 uV | 1.48 (tt), 3.52 (ss_cold), 7.82 (ss_hot), 0.34 uV (ff_hot) | met |
 | noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 224 uV (ff_hot), 185 uV at tt; 357 mV (ss_cold); 151.5 uA (tt, calibration), 133.5 uA in measurement | met |
 | powerdown_current (stretch) | at most 100 nA | 931 nA (ff_hot, 85 C); 27 to 146 nA at the other corners | missed, stretch |
-| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 5.10 uV at ff_hot, but 3122 (tt), 2432 (ss_cold) and 6608 uV (ss_hot) after 256 decisions, from 20.45 to 20.61 mV in series with the input pair | missed at three corners, pending |
+| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 23.58 (tt), 3.54 (ss_cold), 30.04 (ss_hot) and 30.76 uV (ff_hot) after 256 decisions, from 20.45 to 20.61 mV in series with the input pair | met |
+| cal_reach (project) | at least 25 mV | 30.6 (tt), 29.9 (ss_cold), 34.6 (ss_hot) and 30.5 mV (ff_hot) reached of about 30 mV asked in 192 coarse decisions | met |
 | resolution, model_pump_step | 8 uV, 15% | model not built | pending |
 | logic_bench, logic_reset, flow rows | 0 | not built | pending |
 
 The drawn core alone passes DRC (KLayout and Magic), LVS and `decision_time_core` (3.73 ns worst,
 ss_hot) in `signoff/core.toml`. The extracted core has about 38% less calibration gain (k_cal) than
-its schematic, mostly from the wiring on its integration nodes, which shrinks the calibration range
-(see the design notes). The crossings of the specification's ranges (`make crossings`, run on the
+its schematic, mostly from the wiring on its integration nodes. The coarse pump's wider delta and
+larger capacitor give the range back (see the design notes). The crossings of the specification's ranges (`make crossings`, run on the
 schematic before the core was drawn into every bench) are tabled in `doc/design_notes.rst`. The
 open items and their reasons are in `signoff/pending`, and the failures met on the way are in
 `doc/design_notes.rst`.
