@@ -770,6 +770,28 @@ sensor stays powered down until start), which ends each run 240 ns earlier; ss_c
 64 at both signs with it on the schematic. The second clean-clone run, with the same cells, took
 72.7 minutes. ``ci_time`` stays in ``signoff/pending``.
 
+With the final pump, the offset bench at ``reltol=1e-4`` and the reach run in the
+calibration-range bench, the clean-clone ``.ci/run`` took 41.5 minutes of wall time and 292
+CPU-minutes (user time of the whole run) on this 8-core machine with nothing else running, so
+``ci_time`` left ``signoff/pending``. Wall time a run is taken from the run folders:
+
+=====================  ======  =================  =====================  ========================
+bench                  runs    decisions a run    time a run             tolerance
+=====================  ======  =================  =====================  ========================
+offset                 32      306                5.5 to 6.4 CPU-min     reltol=1e-4, trtol=1, KLU
+calrange               4       501 and a hold     8.9 to 9.8 CPU-min     reltol=1e-4, trtol=1, KLU
+whole (cosimulation)   8       about 400          3.1 to 3.5 min wall    ngspice's own (trtol=1)
+conversion             2       about 1,370        11.2 to 11.4 min wall  ngspice's own (trtol=1)
+drift                  3       72 and a hold      0.9 CPU-min            trtol=1
+memory                 4       49                 0.9 to 1.0 CPU-min     reltol=1e-4, trtol=1
+=====================  ======  =================  =====================  ========================
+
+The offset runs take about 159,000 time points each, against 67,000 at ``trtol=1``, yet cost
+less than the 7.4 to 11.1 CPU-minutes that the previous clean-clone run measured at ``trtol=1``,
+and the cosimulation runs a third of their earlier wall time. The same decks at ``trtol=1`` took
+4.4 to 5.1 CPU-minutes in this session with 12 runs on the machine, so the machine or its load
+rather than the decks accounts for most of the difference; no run isolated it.
+
 Solver settings tried for the budget
    On the first 2,100 ns of the offset deck at tt (the preset and 60 decisions) ngspice took
    15,340 time points, 2,910 of them rejected, and 74,301 Newton iterations, 4.8 a point. Loading

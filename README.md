@@ -35,8 +35,8 @@ and its decision-time row in `signoff/core.toml`.
 
 Every figure below comes from the drawn core, extracted with its wiring capacitance, between the
 schematics of the other cells (no other cell is drawn yet). They come from one `.ci/run` of a clean
-clone on 2026-12-21 (`signoff run` of `signoff/core.toml` and `signoff/tsuba.toml`), at the corners
-and samples that each row names. Noise is a .noise estimate, as ngspice's devices are silent in
+clone started on 2026-12-21 (`signoff run` of `signoff/core.toml` and `signoff/tsuba.toml`, 41.5
+minutes on 8 cores), at the corners and samples that each row names. Noise is a .noise estimate, as ngspice's devices are silent in
 transient.
 
 | row | limit | figure | status |
@@ -47,8 +47,8 @@ transient.
 | offset_before_cal (stretch) | reported | 0.15 to 2.80 mV at tt, 0.09 to 3.60 mV over every corner (8 samples each) | reported |
 | hold_drift | at most 20 uV | 0.43 to 1.91 uV (ff_hot, 3 samples, clock stopped through the hold) | met |
 | decision_time | at most 4 ns | 3.73 ns (ss_hot), 2.26 ns at tt, 3.25 ns at ss_cold, 1.86 ns at ff_hot | met |
-| decision_memory (project) | at most 10 uV | 1.48 (tt), 3.52 (ss_cold), 7.82 (ss_hot), 0.34 uV (ff_hot) | met |
-| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 224 uV (ff_hot), 185 uV at tt; 357 mV (ss_cold); 151.5 uA (tt, calibration), 133.5 uA in measurement | met |
+| decision_memory (project) | at most 10 uV | 0.97 (tt), 3.57 (ss_cold), 8.05 (ss_hot), 0.31 uV (ff_hot) | met |
+| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 224 uV (ff_hot), 185 uV at tt; 357 mV (ss_cold); 152.0 uA (tt, calibration), 133.3 uA in measurement | met |
 | powerdown_current (stretch) | at most 100 nA | 931 nA (ff_hot, 85 C); 27 to 146 nA at the other corners | missed, stretch |
 | cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 23.58 (tt), 3.54 (ss_cold), 30.04 (ss_hot) and 30.76 uV (ff_hot) after 256 decisions, from 20.45 to 20.61 mV in series with the input pair | met |
 | cal_reach (project) | at least 25 mV | 30.6 (tt), 29.9 (ss_cold), 34.6 (ss_hot) and 30.5 mV (ff_hot) reached of about 30 mV asked in 192 coarse decisions | met |
@@ -72,8 +72,8 @@ make test     # checks the tools, builds everything, runs the own tests and `sig
 
 `make` builds the sequencer and scan tester for d_cosim and runs about 2,000 clock cycles of the
 whole circuit, printing a line at each start and at the end of each measurement period, and then
-the figure beside its row of the results table. It has not been timed on the extracted core; the
-sign-off run's conversion benches, about 1,370 cycles each, took 33 and 34 minutes.
+the figure beside its row of the results table. It has not been timed with the present cells; the
+sign-off run's conversion benches, about 1,370 cycles each, took 11 minutes each.
 
 `make test` checks first that every tool is there (`make tools`) and stops with a hint where one
 is missing. It needs GNU make, g++, patch, ngspice 45 (with d_cosim and `vlnggen`), Verilator 5,
