@@ -5,7 +5,7 @@
 .include benches/offset_frame.sp
 
 * At trtol=1 alone a run at ss_cold moved by up to 31 uV after calibration at reltol=1e-4, and
-* reltol=1e-4 moves by at most 3.4 uV at 1e-5.
+* reltol=1e-4 moves by at most 5.1 uV at 1e-5.
 .options reltol=1e-4 trtol=1 klu
 
 .control

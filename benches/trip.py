@@ -22,9 +22,11 @@ In storage_uv and drift the last window may be named tail: the decisions after t
 
 reach:K:SKIP:COUNT reads a run after the last window in which the input is held and the pump runs:
 of the decisions there, the first SKIP are passed over, and the next COUNT must start one way and
-turn back at least once. A turn shows that the trip point has crossed the held input, so the
-calibration has moved the trip point from window K to that input, and the figure is the distance
-between them. A run that never turns fails: it never reached the input.
+end turning to and fro, both outcomes in their last quarter. That shows the trip point has crossed
+the held input and the pump dithers about it, so the calibration has moved the trip point from
+window K to that input, and the figure is the distance between them. A run that never turns fails:
+it never reached the input. So does a run whose turns stop again, as a stray decision far off
+balance would leave it.
 """
 
 import math
@@ -213,6 +215,10 @@ def reach(rule, trips, held):
     if all(one == outcomes[0] for one in outcomes):
         raise TripError(f"rule {rule}: the {count} decisions never turn, so the pump fell short of "
                         f"the {abs(target - origin) * 1e6:.0f} uV asked for")
+    if len(set(outcomes[:8])) != 1:
+        raise TripError(f"rule {rule}: the run does not start one way, so it asked for no correction")
+    if len(set(outcomes[-max(2, count // 4):])) != 2:
+        raise TripError(f"rule {rule}: the run does not end turning to and fro about the held input")
     return abs(target - origin) * 1e6
 
 

@@ -41,7 +41,7 @@ XR2 vhi vmid vss sky130_fd_pr__res_high_po_0p35 l=44.27
 XR3 vmid vlo vss sky130_fd_pr__res_high_po_0p35 l=44.27
 XR4 vlo bottom vss sky130_fd_pr__res_high_po_0p35 l=87.5
 XMF bottom en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.0 kOhm, counted in the bottom segment
-XCH vhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds vhi within a few mV while a coarse pump charges
+XCH vhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF; a coarse charge still pulls vhi and vlo by 21 to 43 mV and 10 to 19 mV on average, which the measured alphas include
 XCL vlo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * preset driver
@@ -72,7 +72,7 @@ XCA1 cm_hi vcal_p tail_a vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as
 XCA2 cm_lo vmid tail_a vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB1 cm_hi vcal_n tail_b vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB2 cm_lo vmid tail_b vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL cm_lo cm_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 4 source widths, 0.12 uA a source; lvt keeps the pair drains above their tails at ss_cold. Wider fine sources kick this line harder and left up and down steps 25 to 50% apart
+XPL cm_lo cm_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 4 source widths, 0.12 uA a source; lvt keeps the pair drains above their tails at ss_cold. Wider fine sources kick this line harder and left up and down steps 24 to 52% apart
 XPH cm_hi cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
 XPT nsnk cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.78 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ 0.23 uA, so a sink carries 0.93 of a source's current, which balances their charges at vmid
 XNS nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two sink widths, for a faster bias line

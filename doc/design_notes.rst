@@ -650,7 +650,7 @@ Measuring the reach
    corners (the staircase started above the trip point, or switched three times over 32 uV).
 
    So the bench now asks for about 30 mV and searches nothing afterwards: 20.5 mV is built in and
-   -10 mV is set at the input (scaled by the corner's rail resistance, -8.8 to -14.0 mV). Once the
+   -10 mV is set at the input (scaled by the corner's rail resistance, -9.3 to -14.0 mV). Once the
    trip point has crossed the held input the decisions turn back and the pump dithers about it, so
    a turn within the 192 decisions shows that the coarse pump reached the distance between the
    first trip point and the held input, which ``trip.py`` prints as ``reach_uv``. A run that never
@@ -659,6 +659,20 @@ Measuring the reach
    ss_cold, ss_hot and ff_hot, every run turning back. The printed figure is therefore the demand
    where it is met, and the pump's own reach, measured with the input 100 mV away, is larger. The
    reach adds 195 decisions and a 1.44 us hold with the clock stopped to each of the four runs.
+
+   The rule first counted one turn anywhere in the run, which a single stray decision far off
+   balance would also give (the run held 100 mV away turned once at tt). It now also needs the
+   run to start one way and both outcomes in its last quarter. The clean-clone run's records
+   meet it unchanged: they go one way for 79 to 120 decisions and turn 30 to 81 times after.
+
+Reference droop under the larger coarse capacitor
+   The divider's 200 fF reference capacitors were said to hold vhi within a few mV. With vhi and
+   vlo written out in ``benches/pump.sp`` while the coarse pump runs at 0.68 vdd, a charge pulse
+   pulls vhi down by 21 to 43 mV at its worst and 10 to 19 mV on average over the corners, and
+   vlo likewise. The step tables, alphas and reach above were measured with this droop in place,
+   so they stand, but the comment was wrong and is corrected. A larger reference capacitor or a
+   stiffer divider would give the pump a steadier delta. Neither was tried
+   (``signoff sim benches/crossings.toml pump`` with two measures added, in a copy of the tree).
 
 Solver checks on the drawn core
    Every tenfold check was repeated on the extracted core with the final pump, in copies of the

@@ -321,6 +321,20 @@ def test_reach_that_never_turns_fails(tmp_path):
         trip.figure("reach:0:2:34", [value for value, _ in found], None, None, run)
 
 
+def test_reach_with_a_stray_turn_or_no_one_way_start_fails(tmp_path):
+    data = tmp_path / "trip.dat"
+    # one stray decision mid-run, then one way again to the end
+    cycles_record(data, reach_cycles(20e-3, -10e-3, [0] * 15 + [1] + [0] * 20))
+    found, tail, run = trip.read_record(str(data), VDD)
+    with pytest.raises(trip.TripError, match="does not end turning"):
+        trip.figure("reach:0:2:34", [value for value, _ in found], None, None, run)
+    # dithering from the start: the held input is where the trip point already was
+    cycles_record(data, reach_cycles(20e-3, -10e-3, [0, 1] * 18))
+    found, tail, run = trip.read_record(str(data), VDD)
+    with pytest.raises(trip.TripError, match="does not start one way"):
+        trip.figure("reach:0:2:34", [value for value, _ in found], None, None, run)
+
+
 def test_reach_fails_on_a_short_run_a_moving_input_or_a_bad_rule(tmp_path):
     data = tmp_path / "trip.dat"
     cycles_record(data, reach_cycles(20e-3, -10e-3, TURNING))
