@@ -787,7 +787,9 @@ sensor stays powered down until start), which ends each run 240 ns earlier; ss_c
 With the final pump, the offset bench at ``reltol=1e-4`` and the reach run in the
 calibration-range bench, the clean-clone ``.ci/run`` took 41.5 minutes of wall time and 292
 CPU-minutes (user time of the whole run) on this 8-core machine with nothing else running, so
-``ci_time`` left ``signoff/pending``. Wall time a run is taken from the run folders:
+``ci_time`` left ``signoff/pending``. A second clean-clone run, with ``../shared`` beside it so
+that the lock was compared too, took 44.4 minutes after the review fixes and gave the same
+figures. Wall time a run is taken from the run folders:
 
 =====================  ======  =================  =====================  ========================
 bench                  runs    decisions a run    time a run             tolerance
