@@ -92,8 +92,8 @@ module scan_tester #(
             WAIT_DONE: begin
                 waited <= waited + 1;
                 if (!busy) begin
-                    scanned   <= {scan_out, scanned[RESULT_BITS-1:1]};
-                    bit_index <= 1;
+                    // the sequencer loads its scan register at the falling edge after scan_en rises
+                    bit_index <= 0;
                     scan_en   <= 1'b1;
                     state     <= SCAN;
                 end else if (waited > TIMEOUT) begin

@@ -184,9 +184,11 @@ module sequencer_tb;
             cal_cycles.push_back(pump_cycles);
         end
 
+        // the first falling edge with scan_en high loads the word, each later one shifts it
+        scan_en <= 1'b1;
+        @(posedge clk);
         for (int bit_index = 0; bit_index < RESULT_BITS; bit_index++) begin
             word[bit_index] = scan_out;
-            scan_en <= 1'b1;
             @(posedge clk);
         end
         scan_en <= 1'b0;
