@@ -156,26 +156,35 @@ kick on the preamp for the next one (decision memory 0.3 to 7.8 uV on the extrac
 ## Sequencer (rtl/sequencer.sv)
 
 The sequencer runs on the falling edge, and every output comes from a flop, so each control change
-lands while the latch resets. Each start presets the storage for PRESET_CYCLES and calibrates for
-FIRST_CAL pumped decisions, the first FIRST_CAL - FINE_LAST of them on the coarse pump and the last
-FINE_LAST on the fine one. After that, measurement periods of MEAS_COUNTED counted decisions, chopped
-A B B A in quarters with BLANK decisions after every change of cal or chop, alternate with
-calibration periods on the fine pump. A later calibration period runs at least CAL_CYCLES pumped
-decisions and ends at the first decision whose direction differs from the decision just before it,
-or at FIRST_CAL. A decision counts as one when dec XOR chop is 1, that is when tap_a was above tap_b.
+lands while the latch resets. dec and ready go straight into capture flops at the falling edge, 1 ns
+after the latest allowed decision, beside the chop, pump_en, fine and counting state of that same
+decision. Everything that uses them (the count, the pumped count, the reversal test) happens one
+cycle later, so the controls of the next decision are already out by then. Each start presets the
+storage for PRESET_CYCLES and calibrates for FIRST_CAL pumped decisions, the first FIRST_CAL -
+FINE_LAST of them on the coarse pump and the last FINE_LAST on the fine one. After that, measurement
+periods of MEAS_COUNTED counted decisions, chopped A B B A in quarters with BLANK decisions after
+every change of cal or chop, alternate with calibration periods on the fine pump. A later calibration
+period runs at least CAL_CYCLES pumped decisions and ends at the first decision whose direction
+differs from the decision just before it, or at FIRST_CAL. A decision counts as one when dec XOR chop
+is 1, that is when tap_a was above tap_b, with chop as it was for that decision.
+
+Because a decision is used one cycle after it is made, one decision is always in flight when the
+sequencer decides what comes next. A calibration period that ends at a reversal still pumps the
+decision in flight. Where a phase or period needs an exact number of resolved decisions (each chop
+phase, the first calibration, a later period that reaches FIRST_CAL), its last decision may still
+fail to resolve, so the sequencer waits one guard decision, neither counted nor pumped and under the
+same controls, before it moves on. A decision that did not resolve (ready low) is neither counted nor
+pumped, does not enter the reversal test, and is replaced by another in the same phase. Blank and
+guard decisions are never replaced.
 
 Only the latest pair of decisions matters for the end of a period. With CAL_CYCLES at 32, the
 decisions 1 0 1 1 1 ... do not end a period at 32, because the reversal came too early and none
 follows. Such a period runs to FIRST_CAL. The range flag is set when the fine part of the first
 calibration never reverses, or when a later period reaches FIRST_CAL pumped decisions, even if its
 last decision reverses. In the first calibration we compare fine decisions only with each other, so
-a change of direction at the first fine decision does not count as a reversal.
-
-A decision that did not resolve (ready low) is neither counted nor pumped. It does not advance the
-pumped count or enter the reversal test, and the next decision takes its place, so a quarter whose
-last decision did not resolve takes one more. Blank decisions are never replaced. The fine output
-stays high after the first calibration until the next start, and it does nothing outside
-calibration.
+a change of direction at the first fine decision, or a coarse decision still in flight when the pump
+turns fine, does not count as a reversal. The fine output stays high after the first calibration
+until the next start, and it does nothing outside calibration.
 
 | parameter | default | meaning |
 |---|---|---|
@@ -194,7 +203,7 @@ calibration.
 | start | in | starts a conversion when seen high at a falling edge while idle |
 | dec | in | decision of the latch, sampled at the falling edge |
 | ready | in | 1 when the latch resolved this decision, valid with dec |
-| scan_en | in | shifts the scan register one bit at each falling edge while high |
+| scan_en | in | loads the scan register at the first falling edge while high, then shifts it one bit at each |
 | scan_in | in | scan chain input, shifted into bit 18 |
 | en | out | 1 from start until the conversion ends |
 | cal | out | 1 in preset and calibration |
@@ -205,8 +214,12 @@ calibration.
 | busy | out | 1 from start until the result is final |
 | scan_out | out | bit 0 of the scan register |
 
-The scan register holds 19 bits, shifted out LSB first on the falling edge while scan_en is
-high:
+The scan register is a 19-bit shift register of its own. The first falling edge with scan_en high
+loads it from the result register, and every later one shifts it towards scan_out, LSB first, with
+scan_in entering at bit 18. A scan therefore never changes the result: a scan during a conversion
+reads the previous word (zeros once a start has cleared it), a second scan of a finished instance
+reads the same word again, and the instances on several power domains can share one chain, scan_out to
+scan_in.
 
 | bits | field |
 |---|---|
@@ -214,9 +227,12 @@ high:
 | 17 | range flag |
 | 18 | done: cleared at start, set with the final count and flag |
 
-A conversion takes 90,460 cycles (0.90 ms at 100 MHz) when every later calibration reverses at
-CAL_CYCLES, and at most 204,924 cycles (2.05 ms) when each runs to FIRST_CAL. Every unresolved
-counted or pumped decision adds one cycle, so a latch that never resolves keeps busy high.
+With the default parameters a measurement period takes 143 cycles (128 counted, 12 blank and 3
+guard decisions) and a later calibration period at least 37 (4 blank and 33 pumped). A conversion
+then takes 92,508 cycles (0.93 ms at 100 MHz) when every later calibration reverses at CAL_CYCLES,
+and at most 206,972 cycles (2.07 ms) when each runs to FIRST_CAL. These counts follow from the rules
+above. Every unresolved counted or pumped decision adds a cycle, so a latch that never resolves keeps
+busy high.
 
 ## Layout of the repository
 
