@@ -74,7 +74,7 @@ crossings: cosim layout
 		--samples 0 --out $(BUILD)/crossings
 
 # every tool that the checks use; a missing one stops the run with a hint rather than a skip
-TOOLS := ngspice verilator iverilog vvp yosys signoff patch g++
+TOOLS := ngspice verilator iverilog vvp yosys openroad signoff patch g++
 tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "missing kit: PDK_ROOT must hold sky130A" >&2; exit 1; }
