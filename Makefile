@@ -78,6 +78,7 @@ TOOLS := ngspice verilator iverilog vvp yosys openroad signoff patch g++
 tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "missing kit: PDK_ROOT must hold sky130A" >&2; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "missing flow: FLOW_HOME must hold OpenROAD-flow-scripts" >&2; exit 1; }
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || { echo "missing pytest for $(PYTHON):" \
 		"python3 -m pip install pytest, or apt-get install python3-pytest on Debian's Python" >&2; exit 1; }
 
