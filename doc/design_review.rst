@@ -85,7 +85,8 @@ First review
      - Each start calibrates until the pump direction reverses, at most FIRST_CAL, and the
        result carries a flag set when a calibration never reversed.
      - ``tests/test_scan_tester.py`` (flag set with a sensor that never reverses, clear with one
-       that does). The sequencer's self-checking bench is pending (``logic``).
+       that does), and the ``logic`` bench's out-of-range and long-idle cases around the model
+       (row ``logic_bench``).
    * - R9
      - If ibias keeps sinking in power-down the bench reads 10 uA; if the cell opens it, an
        ideal current source has no path.
@@ -132,9 +133,8 @@ Second review
      - Serious
      - The pump's delta and capacitor ratio are set against the calibration gain so that 256
        steps from preset cover 20 mV, with the step limits taken at every storage voltage.
-     - ``cal_range`` project row at tt (an imbalance worth 18.7 mV, held at 15 mV or more by
-       ``cal_range_start``), still missed for a loop error rather than the range. Every corner
-       is pending (``S2_range_every_corner``).
+     - ``cal_range``, ``cal_range_start`` and ``cal_reach`` project rows at every corner, from
+       20.5 mV in series with the input pair (``calrange`` bench).
    * - S3
      - Where the sensor's supply joins the downstream end of the segment, its own 160 uA adds
        about 430 uV of real input and a 10% change reads as 16 uA of leakage.
@@ -154,7 +154,7 @@ Second review
        unfinished count with a clear flag.
      - Minor
      - The scanned result carries a done bit, cleared at start and set with the final count and
-       flag. The longest conversion is 204,924 cycles (2.05 ms at 100 MHz).
+       flag. The longest conversion is 206,972 cycles (2.07 ms at 100 MHz).
      - ``tests/test_scan_tester.py`` (done stays clear while busy; the tester refuses a result
        without it).
 
@@ -204,14 +204,19 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - dec feeds the sequencer's xor, adder and state logic directly; with a 4 ns input delay the
        worst setup slack was -3.89 ns at the slow corner.
      - Serious
-     - A capture flop with no logic in front, arithmetic one cycle later.
-     - Not built yet, listed as ``W4_capture_flop`` in ``signoff/pending``.
+     - Capture flops with no logic in front take dec and ready at the falling edge beside the
+       controls of their decision; all arithmetic happens one cycle later, and a phase whose last
+       decision is still in flight waits one guard decision.
+     - ``flow`` bench: setup slack at the slow corner with dec and ready arriving 4 ns after the
+       rising edge and a 5% derate (row ``flow_setup_slack``); the whole-circuit rows.
    * - W5
      - The scan register is the result register, so a scan near the end of a conversion tears
        the word, and a second poll reads zero.
      - Serious
      - A separate shift register, loaded when scan_en rises.
-     - Not built yet, listed as ``W5_scan_register`` in ``signoff/pending``.
+     - ``logic`` bench: a scan during a conversion, a second scan of a finished instance, and a
+       38-bit read of two chained instances loaded one edge before, on and one edge after the
+       end of a conversion (row ``logic_bench``).
    * - W6
      - A ratio pump needs a share (1 + f) / 2 of up decisions to hold a difference D, f = D / (2
        delta), which with noise leaves 0.46 sigma_n at a 12 mV offset, 280 to 330 uV at three
@@ -235,15 +240,17 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - Minor
      - A period ends at a reversal of the current decision against the one before it, once
        CAL_CYCLES are pumped.
-     - ``tests/test_sequencer.py::test_reversal_against_the_decision_before``.
+     - ``tests/test_sequencer.py::test_reversal_against_the_decision_before`` and the ``logic``
+       bench's flipped-decision cases around the model.
    * - W9
      - ready was internal, so an unresolved decision was counted with the previous dec and
        counted as pumped though the pulse generator skipped it.
      - Minor
      - ready is a port of the analog top and an input of the sequencer; an unresolved decision is
        neither counted nor pumped, and the next takes its place.
-     - ``tests/test_sequencer.py`` (unresolved pumped and counted decisions) and
-       ``tests/test_scan_tester.py``.
+     - ``tests/test_sequencer.py`` (unresolved pumped and counted decisions),
+       ``tests/test_scan_tester.py``, and the ``logic`` bench's unresolved-decision cases around
+       the model.
    * - W10
      - 20 uV is finer than the difference of two trip points can read, each carrying about 10 uV
        of solver error.
