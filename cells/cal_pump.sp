@@ -58,8 +58,8 @@ XMPN preset_bottom preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 m=8 ad=0.
 * fine pump bias
 XMB ref_top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the divider's switch
 XRB ref_top nbias vss sky130_fd_pr__res_high_po_0p35 l=520 $ 2 uA at tt
-XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four tail widths
-XNTA tail_a nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 uA a pair
+XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.96 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ 2.3 tail widths, so 0.87 uA a pair. This sets the fine charge: with four widths the noisy first calibration left 388 uV (model, ss_hot)
+XNTA tail_a nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNTB tail_b nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * common-mode sense
@@ -72,9 +72,9 @@ XCA1 cm_hi vcal_p tail_a vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as
 XCA2 cm_lo vmid tail_a vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB1 cm_hi vcal_n tail_b vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB2 cm_lo vmid tail_b vss sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL cm_lo cm_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 4 source widths, 0.12 uA a source; lvt keeps the pair drains above their tails at ss_cold. Wider fine sources kick this line harder and left up and down steps 24 to 52% apart
+XPL cm_lo cm_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 4 source widths, 0.21 uA a source; lvt keeps the pair drains above their tails at ss_cold. Wider fine sources kick this line harder and left up and down steps 24 to 52% apart
 XPH cm_hi cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XPT nsnk cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.78 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ 0.23 uA, so a sink carries 0.93 of a source's current, which balances their charges at vmid
+XPT nsnk cm_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.78 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ 0.40 uA, so a sink carries 0.93 of a source's current, which balances their charges at vmid
 XNS nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two sink widths, for a faster bias line
 XDL cm_lo vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the bias lines against the kick of each fine pulse
 XDS nsnk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -106,7 +106,7 @@ XTP4 share_mid_p share_b pump_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.63 ad=
 * the storage is reset to a reference: the charge does not depend on vcal. Do not insert a
 * switch between the inverter and the long device. Its gate kick lands on the floating node
 * between them and then flows into the storage.
-XFSP vcal_p cm_lo up_t vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.12 uA for the 1.5 ns pulse, 0.16 fC at tt (0.07 to 0.27 over the corners), 33 times below a coarse step at tt (23 to 47)
+XFSP vcal_p cm_lo up_t vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.21 uA for the 1.5 ns pulse, 0.27 fC at tt (0.17 at ss_hot, 0.42 at ff_hot), 18 times below a coarse step at tt (13 to 23)
 XFKP vcal_p nsnk dn_b vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * n side, as the p side
