@@ -716,6 +716,54 @@ Solver checks on the drawn core
    both signs, with the range flag set in one sample at each, because the short start's 16 fine
    decisions walk only part of a coarse step.
 
+Sequencer, model and flow
+-------------------------
+
+Setup slack of dec and ready
+   With dec feeding the count, the pumped count and the state logic directly, the routed sequencer
+   had -5.39 ns of setup slack at the slow corner (dec and ready arriving 4 ns after the rising
+   edge, captured at the falling edge, 5% derate), through the 17-bit count. dec and ready now go
+   into capture flops with nothing in front, and the arithmetic runs a cycle later. Because the
+   controls of the next decision are then already out, a chop phase or a period that needs an
+   exact number of resolved decisions waits one guard decision before it ends. The routed design
+   then had +0.079 ns at the slow corner, the worst path being ready through its input buffer into
+   its capture flop. Shown by ``signoff sim signoff/tsuba.toml flow`` before and after the change.
+
+   The whole-circuit bench at tt with the new sequencer (``signoff sim signoff/tsuba.toml whole
+   --corner tt``, schematic cells around the extracted core) read 64 of 64 at both signs, and the
+   range flag stayed clear in both conversions.
+
+The present chop in the count
+   A slip that counts dec XOR chop with the present chop in place of the captured one cannot be
+   seen at any output: every counted decision is followed by another at the same chop, counted or a
+   guard. The planted logic fault is therefore a phase whose count test forgets the decision in
+   flight, so each phase counts one decision more than its share. The logic bench fails 54 checks
+   with it (``tests/test_logic.py``, the planted-fault case).
+
+Noisy first calibration at ss_hot
+   The model bench at ss_hot put the noisy residual after the first calibration (mean plus three
+   standard deviations over 200 seeds) at 388 uV from a 20 mV offset and 184 uV from 4 mV, against
+   250 uV. The coarse ratio pump holds a large storage difference only with most decisions one
+   way, so with 211 uV of noise its 192 decisions end about 0.8 sigma_n off, with a spread of about
+   a coarse step. At 5.3 uV a step, and slowed by the same noise, the 64 fine decisions walk only
+   part of that. The fine pump's tails now carry 0.87 uA a pair in place of 0.5 (XNB with 2.3 tail
+   widths in place of four), which makes the fine steps 1.55 to 1.72 times larger (pump bench at tt,
+   ss_hot and ff_hot: 13.0, 8.9 and 22.5 uV at the input). Runs of the model testbench with the
+   ss_hot tables of that model run scaled gave, at 20 mV:
+
+   ============ ================ ===================================================
+   fine scale   residual (uV)    note
+   ============ ================ ===================================================
+   1.0          388              the cells as they were
+   1.5          231              too close to the row
+   1.66         193              the change taken (tails 1.75 times)
+   2.0          147              two tail widths; about 27 uV a fine step at ff_hot
+   ============ ================ ===================================================
+
+   At tt with sigma_n raised to ff_hot's 224 uV, a fine step of 29 uV still left 184 uV, so the
+   upper end is not what limits the step. The model bench at every corner, with the new cells,
+   gives the row's figure.
+
 Crossings
 ---------
 
