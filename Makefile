@@ -36,6 +36,7 @@ endef
 all: conversion
 
 include layout/layout.mk
+include model/model.mk
 
 # Main job: one nominal whole-circuit conversion at tt with the product's PRESET_CYCLES, FIRST_CAL and
 # FINE_LAST, about 2,000 clock cycles. The run log is followed for the progress lines.
@@ -96,14 +97,14 @@ $(BUILD)/synth/sequencer.v: rtl/sequencer.sv
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim layout model-bench
 	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); sensor=$$?; exit $$((core | sensor))
 
 pending:
 	@echo "signoff/pending: rows, cells and faults not yet met"
 	@cat signoff/pending
 
-test: tools cosim layout lint synth unit
+test: tools cosim layout model-bench lint synth unit
 	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); sensor=$$?; \
 		$(MAKE) --no-print-directory pending; exit $$((core | sensor))
 
