@@ -64,7 +64,7 @@ Testing", built there in 350 nm at 3.3 V and 40 MHz. The changes below carry it 
        storage, so a step is alpha (Vref - vcal), set by a capacitor ratio and delta rather than by
        vdd. The storage common mode sits at vmid and each node stays within vmid +/- delta. A pump
        from the rails set the common mode near vdd/2, which at 1.62 V and -40 C starved the
-       calibration nfets. A fine pump moving a fixed charge (long-channel source and sink, 0.16 fC
+       calibration nfets. A fine pump moving a fixed charge (long-channel source and sink, 0.27 fC
        at tt) closes the last coarse step, because a ratio pump pulls the storage back by alpha times
        its difference every decision and with noise leaves a residual that grows with the offset.
    * - Preset

@@ -627,7 +627,8 @@ Coarse reach of the drawn core
    ========  ===================  ====================  =================  =================  ========
 
    The coarse-to-fine ratio is 23 to 47 (33 at tt), and the fine step stays under 25 uV at
-   every corner. The cal_pump supply rises from 11.1 to 11.2 uA idle and from 13.0 to 13.7 uA
+   every corner. (The fine pump's tails were later made 1.75 times stronger, see "Noisy first
+   calibration at ss_hot": the ratio is now 13 to 23 and the fine step 8.9 to 22.5 uV.) The cal_pump supply rises from 11.1 to 11.2 uA idle and from 13.0 to 13.7 uA
    while the coarse pump runs at tt.
 
    With it, ``signoff sim signoff/tsuba.toml calrange`` on the extracted core read 7.7, 3.4, 21.1

@@ -222,7 +222,7 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
        delta), which with noise leaves 0.46 sigma_n at a 12 mV offset, 280 to 330 uV at three
        sigma with the dither.
      - Serious
-     - A fine pump that moves a fixed charge (0.16 fC at tt), with a common-mode loop in place of
+     - A fine pump that moves a fixed charge (0.27 fC at tt), with a common-mode loop in place of
        a reference, so f is near zero (0.005 to 0.013 measured at 0.2 V of storage difference).
      - ``benches/pump.sp`` (step tables, idle cases); the model's check of the noisy residual
        is not built (``S1_noisy_calibration`` in ``signoff/pending``).
@@ -263,7 +263,7 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
        needs alpha near 0.0047 at tt and a fine-to-coarse ratio of at least 11 at ss_cold.
      - Minor
      - The coarse and fine pumps state alpha or the charge of each and their ratio beside the
-       devices (alpha 0.0070 up and 0.0080 down at tt, 0.16 fC, a ratio of 23 to 47 over the
+       devices (alpha 0.0070 up and 0.0080 down at tt, 0.27 fC, a ratio of 13 to 23 at tt, ss_hot and ff_hot over the
        corners).
      - ``cells/cal_pump.sp`` and ``benches/pump.sp``; the model's step tables wait for the
        model (``model`` in ``signoff/pending``).

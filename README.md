@@ -77,9 +77,9 @@ sign-off run's conversion benches, about 1,370 cycles each, took 11 minutes each
 
 `make test` checks first that every tool is there (`make tools`) and stops with a hint where one
 is missing. It needs GNU make, g++, patch, ngspice 45 (with d_cosim and `vlnggen`), Verilator 5,
-Icarus Verilog, Yosys with read_slang, Python 3 with pytest (`python3 -m pip install pytest`, or
-`apt-get install python3-pytest` on Debian's own Python), the SKY130 kit as `$PDK_ROOT/sky130A`,
-and the sign-off command `signoff`. `.ci/run` installs the Debian packages and pytest and then runs
+Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python
+3 with pytest (`python3 -m pip install pytest`, or `apt-get install python3-pytest` on Debian's own
+Python), the SKY130 kit as `$PDK_ROOT/sky130A`, and the sign-off command `signoff`. `.ci/run` installs the Debian packages and pytest and then runs
 `make test`. `signoff` is the project's sign-off: its last line is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, `signoff/pending`, which `make test` prints.
@@ -95,6 +95,8 @@ list, `signoff/pending`, which `make test` prints.
 | `make signoff` | `signoff run signoff/tsuba.toml` alone |
 | `make pending` | prints `signoff/pending` |
 | `make crossings` | each block's shortest bench at six crossings of the ranges (outside CI; table in the design notes) |
+| `make model-bench` | builds the model's Verilator testbench (sequencer around the real-number model) |
+| `make model` | one conversion of 2^16 counted decisions each at 0 and +/-20 uV on the model, in under a second; `MODEL_PARAMS=` picks the parameters |
 
 ## Ports of the analog top (cells/tsuba.sp)
 
@@ -146,8 +148,8 @@ vcal) with alpha 0.0070 up and 0.0080 down at tt (0.0052 to 0.0088 over the corn
 340 uV at the input near balance. The wide delta gives the reach that the drawn core's lower
 calibration gain takes away: asked for about 30 mV, the 192 coarse decisions reach it at every
 corner. On the fine pump (the last FINE_LAST and every later period) a long pfet source and nfet
-sink move a fixed charge, 0.16 fC at tt, 23 to 47 times below a coarse step and 5.3 to 14.5 uV at
-the input, with a common-mode loop in place of a reference: a sense pair on each storage node
+sink move a fixed charge, 0.27 fC at tt, 13 to 23 times below a coarse step and 8.9 to 22.5 uV at
+the input (tt, ss_hot and ff_hot, pump bench on the schematic), with a common-mode loop in place of a reference: a sense pair on each storage node
 compares it with vmid and sets the source and sink currents, so the storage common mode returns
 to vmid while the fine pump runs. Nothing is pumped when the decision did not resolve (ready
 low). The latch's integration nodes are equalised through reset, so a decision leaves little
@@ -240,11 +242,13 @@ busy high.
 |---|---|
 | cells/ | one SPICE subcircuit per block, sizes with their reasons |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the scan tester, `trip.py` and `memory.py`, which read trip points, and the crossings configuration |
+| benches/ | ngspice testbenches, the scan tester, `trip.py` and `memory.py`, which read trip points, the crossings configuration, and the sequencer's self-checking bench and reset test (benches/logic/) |
+| model/ | the real-number model, its Verilator testbench, the model bench script and the parameters it wrote at each corner |
+| flow/ | the OpenROAD flow script, its configuration and the sequencer's constraints |
 | layout/ | `core.py`, which draws the core, and `plot.py`, which draws its picture |
 | signoff/ | the sign-off configurations (`tsuba.toml` for every row, `core.toml` for the drawn core), the copy of the locked limits, and the pending list |
 | tests/ | own tests (pytest), test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes and the design review table |
+| doc/ | datasheet, model description, design notes and the design review table, and the scripts that make their tables and plots |
 
 The technique follows "IDDQ Test Using Built-In Current Sensing of Supply Line Voltage Drop"
 (sections 2.1 to 2.4) and "A Practical Built-In Current Sensor for IDDQ Testing" (sections 2.D and
