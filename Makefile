@@ -37,6 +37,7 @@ all: conversion
 
 include layout/layout.mk
 include model/model.mk
+include model/records.mk
 
 # Main job: one nominal whole-circuit conversion at tt with the product's PRESET_CYCLES, FIRST_CAL and
 # FINE_LAST, about 2,000 clock cycles. The run log is followed for the progress lines.

@@ -220,7 +220,7 @@ Results
 Main curves
 -----------
 
-@@CURVES@@
+.. include:: records.rst
 
 Power and area
 --------------
