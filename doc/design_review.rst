@@ -27,7 +27,7 @@ First review
        divides by the low-frequency gain from the tap. The latch's own noise is referred back the
        same way and both parts are printed.
      - ``noise`` bench (``noise_preamp_uv``, ``noise_latch_uv``, ``noise_uv``) at every corner.
-       The model's sigma_n beside it is pending (``model``).
+       The model bench takes sigma_n from the same deck and prints it (``model.sigma_n_uv``).
    * - R2
      - Pumps from the rails set the storage common mode to vdd/2 whatever the preset. At ss_cold
        it falls to about 0.5 V, the calibration nfets starve and the steps grow 3 to 6 times.
@@ -37,7 +37,8 @@ First review
        to vmid +/- delta. Switches are transmission gates.
      - ``pump`` block bench (steps at five storage voltages), ``offset`` bench, and the
        ``cal_range`` project row from a storage imbalance set by ``.ic``. The model's step tables
-       at every corner are pending (``model``).
+       at every corner come from ``benches/model_pump.sp`` in the ``model`` bench
+       (``model/params_<corner>.txt``).
    * - R3
      - Grounded-gate triode loads on a fixed tail move the load drop from 0.16 V (ff_hot) to
        0.55 V (ss_cold), so the gain and the input-referred step spread six times.
@@ -76,8 +77,8 @@ First review
      - ``pulse_gen`` captures dec and ready at the falling edge in its own latches and pumps
        nothing when the latch has not resolved. Regeneration time constant at most 0.25 ns at
        the slow corners.
-     - ``decision`` bench printing ``tau_regen_ps``; the model's unresolved fraction is pending
-       (``model``).
+     - ``decision`` bench printing ``tau_regen_ps``; the model's unresolved band
+       (``model.unresolved_uv``), taken from the same resolve times.
    * - R8
      - An offset beyond the range, or a start after a long idle, makes both chop phases decide
        alike, so a period counts exactly half and a leaking domain reads as quiet.
@@ -99,13 +100,14 @@ First review
        residual, which is a random walk of 120 to 170 uV rms with noise.
      - Minor
      - The model prints the noisy residual beside the transistor row.
-     - Pending (``model``).
+     - ``model`` bench (``cal_residual_uv``, project row ``cal_residual`` at every corner) and the
+       1,000-seed histogram of ``make record-residual`` in the datasheet.
    * - R11
      - The kit models no leakage in cap_mim_m3_1 and no gate leakage, so the bench's hold drift
        stays under 1 uV while silicon drifts more.
      - Minor
      - None in the design. The datasheet states the limitation beside the drift figure.
-     - Datasheet, pending (``datasheet``).
+     - ``doc/datasheet.rst`` (Limitations).
 
 Second review
 -------------
@@ -124,9 +126,13 @@ Second review
        of about 0.63 x step x noise in variance (145 uV rms), so about 8% of calibrations end
        beyond 250 uV. The transistor offset bench calibrates without noise and cannot see it.
      - Serious
-     - Planned: finer steps for the last part of the 256 cycles, and a model bench that fails
-       when the noisy residual at a stated high percentile exceeds 250 uV at any corner.
-     - Not built yet (``model``, ``S1_noisy_calibration``).
+     - A fine pump for the last 64 decisions, and a model bench that fails when the noisy
+       residual (mean plus three standard deviations over 200 seeds, from 4, 12 and 20 mV)
+       exceeds 250 uV at any corner. The model then showed the fine steps too small, not too
+       large: at ss_hot 64 fine decisions of 5.3 uV could not close what the noisy coarse pump
+       left (388 uV), so the fine pump's tails now carry 1.75 times the current.
+     - ``model`` bench, project row ``cal_residual`` at every corner; the planted fault
+       ``tests/faults/fine_tail_length.patch`` (tails drawn at L=8) fails it at ss_hot.
    * - S2
      - A step of alpha (Vref - vcal) shrinks towards the end of the range, so a 60 uV step at
        vmid reaches only 10.7 mV in 256 steps.
@@ -225,7 +231,7 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - A fine pump that moves a fixed charge (0.27 fC at tt), with a common-mode loop in place of
        a reference, so f is near zero (0.005 to 0.013 measured at 0.2 V of storage difference).
      - ``benches/pump.sp`` (step tables, idle cases); the model's check of the noisy residual
-       is not built (``S1_noisy_calibration`` in ``signoff/pending``).
+       is the ``model`` bench's ``cal_residual`` project row at every corner.
    * - W7
      - The offset rows need 32 transients of at least 256 cycles; at a tight tolerance that is
        about 260 CPU-minutes before the whole-circuit benches.
@@ -265,8 +271,8 @@ the sequencer was exercised in small Icarus benches and mapped to sky130_fd_sc_h
      - The coarse and fine pumps state alpha or the charge of each and their ratio beside the
        devices (alpha 0.0070 up and 0.0080 down at tt, 0.27 fC, a ratio of 13 to 23 at tt, ss_hot and ff_hot over the
        corners).
-     - ``cells/cal_pump.sp`` and ``benches/pump.sp``; the model's step tables wait for the
-       model (``model`` in ``signoff/pending``).
+     - ``cells/cal_pump.sp`` and ``benches/pump.sp``; the model bench's step tables at every
+       corner (``model/params_<corner>.txt``).
 
 Review of the drawn core
 ------------------------
