@@ -331,7 +331,10 @@ fresh clone.
      - Serious
      - latch_out holds ready with dec through the low phase, and the flow's minimum input delay
        takes the measured figure.
-     - Not built yet, listed as ``D5_ready_hold`` in ``signoff/pending``.
+     - Not built yet, listed as ``D5_ready_hold`` in ``signoff/pending``. Until latch_out holds
+       ready, the flow's constraints take 0.70 ns after the falling edge as the least input delay
+       of dec and ready, and the hold check of their capture flops at the fast corner passes with
+       it (row ``flow_hold_slack``).
    * - D6
      - With the clock running and the pump idle at ff_hot the storage crept about 2.7 uV per
        100 us input-referred, against 0.65 to 1.87 uV with the clock stopped.
