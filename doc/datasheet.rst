@@ -16,7 +16,43 @@ measurement period, so what offset remains cancels in the count.
 Headline figures
 ----------------
 
-@@HEADLINE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Figure
+     - Value
+     - From
+   * - Resolution of one conversion of 2^16 counted decisions
+     - @R_RES@ at the four corners (limit 8 uV)
+     - model
+   * - Offset after the first calibration, before chopping
+     - @R_OFF@ worst over 8 mismatch samples at each corner (limit 250 uV)
+     - extracted core
+   * - Offset after the first calibration with noise (mean plus 3 sigma)
+     - @R_NOISY@ worst (limit 250 uV)
+     - model
+   * - Calibration reach, input-referred
+     - @R_REACH@ at least
+     - extracted core
+   * - Noise, input-referred
+     - @R_NOISE@ rms
+     - .noise estimate, extracted core
+   * - Decision time at +/-100 uV
+     - @R_DEC@ worst (limit 4 ns)
+     - extracted core
+   * - Conversion time at 100 MHz
+     - 0.93 ms, at most 2.07 ms
+     - RTL
+   * - Analog supply current at 100 MHz, tt
+     - @R_IDD@
+     - extracted core
+   * - Sequencer
+     - @R_SEQ@
+     - routed
+   * - Drawn analog core
+     - 15.95 um by 72.75 um
+     - layout
 
 Every figure names where it comes from: the model (with parameters from the extracted core at the
 same corner), the extracted core (the drawn common-centroid core with its wiring capacitance, every
@@ -213,7 +249,12 @@ instance in the chain, and read scan_out after each. The count N1 of 2^16 gives 
 Results
 -------
 
-@@RESULTS_INTRO@@
+The table below has one line for each row of ``signoff/tsuba.toml``, from @R_RUN@. A corner
+column gives the figure there, or its least and greatest over the mismatch samples where the row
+has them; the worst is taken against the row's limit, and the margin is its distance from the limit.
+The drawn core's own rows (DRC, LVS and its decision time alone) are judged in
+``signoff/core.toml`` and pass. Rows that are missed are listed, with their reasons, in
+``signoff/pending``.
 
 .. include:: results.rst
 
@@ -225,7 +266,25 @@ Main curves
 Power and area
 --------------
 
-@@POWER_AREA@@
+The analog top draws @R_IDD@ from vdd at 100 MHz at tt while it calibrates (@R_IDDM@ while it
+measures), about @R_PWR@, including the 10 uA of ibias. With en low and the clock stopped it draws
+@R_PD@ (``powerdown`` bench), which misses the 100 nA stretch row at ff_hot, 85 C.
+
+The sequencer, routed by the stock OpenROAD flow on sky130_fd_sc_hd (``flow`` bench), takes
+8,675 um2 of standard cells in a 134 um by 134 um die at 40% utilisation, against a budget of
+6,000 um2. OpenSTA puts its power at 1.92 mW at 100 MHz at the typical corner with a toggle rate
+of 0.1 on every input, 1.19 mW of it in the clock tree. A clock gate that stops the sequencer's
+clock while it is idle would save that between conversions. It is not built.
+
+Only the core is drawn. The other cells are simulated from their schematics with estimated wire
+loads. Their MIM capacitors alone (the two 2 pF storage capacitors, the references' and bias
+lines' capacitors and the tap filters) take 2,880 um2, which MOS devices can sit under.
+
+.. figure:: core_layout.png
+   :width: 100%
+
+   The drawn core (``layout/core.py``, picture by ``layout/plot.py``): the preamp's input pair, the
+   latch's input, calibration and cross-coupled pairs, each in common centroid with dummies.
 
 Limitations
 -----------
@@ -237,4 +296,21 @@ period cancels a drift that is linear over the period, so the design keeps a wid
 row. A part whose storage drifts faster shows it as a growing residual in the later calibration
 periods long before it shows in the count.
 
-@@LIMITS@@
+Noise. ngspice's devices are silent in transient, so the noise of this clocked circuit is a
+.noise estimate of the preamp and latch at their balance point, and the whole-circuit benches
+inject it at the tap. The model carries the same figure.
+
+Common-mode loop. The fine pump's sense pairs hold the storage common mode at vmid through a
+feedback loop. No bench has yet started the common mode away from vmid to show it settle
+(``D8_cm_loop_stability`` in ``signoff/pending``).
+
+Decisions far off balance. With the storage difference that cancels about 19 mV, the drawn latch
+at ss_hot did not resolve +/-100 uV within its cycle, while +/-1 mV resolved in 3.5 ns. The
+decision-time row is held at balance only (``D3_decision_at_reach``).
+
+ready. The drawn latch_out lets ready fall 0.70 ns after the falling edge at ff_hot, and the
+sequencer's constraints take that figure as the least input delay of dec and ready
+(``D5_ready_hold``).
+
+Model. The model's calibration gain, steps and noise come from the transistor runs at each corner
+(``doc/model.rst``). @R_MODELNOTE@
