@@ -74,7 +74,7 @@ make test     # checks the tools, builds everything, runs the own tests and `sig
 whole circuit, printing a line at each start and at the end of each measurement period, and then
 the figure beside its row of the results table. On a fresh clone with the capture-flop sequencer
 and the wider fine pump tails, it took 20.7 minutes on one core and read 85.35% of the decisions
-at +200 uV and 87.5% at -200 uV taking the input's sign (about 2,060 cycles, tt, nominal sample).
+at +200 uV and 87.5% at -200 uV taking the input's sign (1,991 cycles, tt, nominal sample).
 
 `make test` checks first that every tool is there (`make tools`) and stops with a hint where one
 is missing. It needs GNU make, g++, patch, ngspice 45 (with d_cosim and `vlnggen`), Verilator 5,
