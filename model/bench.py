@@ -23,8 +23,13 @@ CONVERGED_UV = 250.0
 RESIDUAL_OFFSETS_MV = (4, 12, 20)
 # moves a pump block's mean step to the middle of its twelve decisions
 BLOCK_MIDDLE = 5.5
+# Largest storage difference of the gain deck: what the linear gain needs for 20 mV, and at most
+# 0.35 V. At ss_cold (k_cal 0.094) the drawn latch stops deciding cleanly beyond about 0.25 V.
+GAIN_REACH_UV = 20000.0
+GAIN_DIFF_MAX_V = 0.35
 
-PARAMETERS = ("sigma_n_uv", "k_cal", "offset_uv", "drift_uv_per_us", "unresolved_uv", "vmid_v")
+PARAMETERS = ("sigma_n_uv", "k_cal", "k3_cal", "k5_cal", "gain_span_v", "offset_uv", "drift_uv_per_us",
+              "unresolved_uv", "vmid_v")
 TABLES = ("coarse_up_mv", "coarse_down_mv", "fine_up_mv", "fine_down_mv")
 
 # A line that makes a log worthless. A failed measure is caught where its figure is read.
@@ -79,6 +84,8 @@ def write_deck(folder, name, source, header, netlist, extra=()):
     lines.append(".param " + " ".join(f"model_bench_spare{index}=0" for index in range(100)))
     lines.append(".end")
     folder.mkdir(parents=True, exist_ok=True)
+    # ngspice reads its thread count at start-up, from .spiceinit in the folder it runs in
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -206,6 +213,54 @@ def trip_point(decisions, where="window"):
     return 0.5 * (decisions[zeros - 1][0] + decisions[zeros][0])
 
 
+def gain_diff(k_cal):
+    return min(GAIN_DIFF_MAX_V, GAIN_REACH_UV * 1e-6 / k_cal)
+
+
+def calibration_uv(gain, difference):
+    """The storage's share of the decision's input, in uV, for gain (k_cal, k3_cal, k5_cal,
+    gain_span_v): the polynomial within the span and its tangent beyond, as in the model."""
+    k_cal, k3_cal, k5_cal, span = gain
+    clamped = max(-span, min(span, difference))
+    value = k_cal * clamped + k3_cal * clamped ** 3 + k5_cal * clamped ** 5
+    slope = k_cal + 3 * k3_cal * clamped ** 2 + 5 * k5_cal * clamped ** 4
+    return 1e6 * (value + slope * (difference - clamped))
+
+
+def gain_terms(found, k_cal, vdd):
+    """k3_cal, k5_cal and gain_span_v from the gain deck's four trip points, at storage differences
+    of either sign at two sizes. Within a pair the offset and any even part of the gain cancel. The
+    span is the larger pair's smaller storage difference. Each search must pass its two check
+    decisions, and the gain must keep rising over the span."""
+    points = []
+    for index in range(1, 5):
+        low, high = one(found, f"check_low_{index}"), one(found, f"check_high_{index}")
+        resolved = min(one(found, f"ready_low_{index}"), one(found, f"ready_high_{index}"))
+        if not (low < 0.1 * vdd and high > 0.9 * vdd and resolved > 0.9 * vdd):
+            raise BenchError(f"search {index} failed its checks: dec {low:.3f} V below its result and "
+                             f"{high:.3f} V above it, ready down to {resolved:.3f} V")
+        points.append((one(found, f"diff_{index}"), one(found, f"trip_{index}")))
+    rows = []
+    for (diff_a, trip_a), (diff_b, trip_b) in (points[0:2], points[2:4]):
+        if diff_a * diff_b >= 0:
+            raise BenchError(f"storage differences {diff_a:.4f} V and {diff_b:.4f} V are not of opposite sign")
+        # a trip point is -(offset + gain), so the pair's trip points differ by the gain's rise
+        rows.append((diff_a ** 3 - diff_b ** 3, diff_a ** 5 - diff_b ** 5,
+                     (trip_b - trip_a) - k_cal * (diff_a - diff_b)))
+    (a1, b1, c1), (a2, b2, c2) = rows
+    determinant = a1 * b2 - a2 * b1
+    if abs(determinant) < 1e-6 * abs(a1 * b2):
+        raise BenchError(f"the two pairs of storage differences are too close: {points}")
+    k3_cal = (c1 * b2 - c2 * b1) / determinant
+    k5_cal = (a1 * c2 - a2 * c1) / determinant
+    span = max(min(abs(points[0][0]), abs(points[1][0])), min(abs(points[2][0]), abs(points[3][0])))
+    for step in range(41):
+        difference = span * step / 40
+        if k_cal + 3 * k3_cal * difference ** 2 + 5 * k5_cal * difference ** 4 <= 0:
+            raise BenchError(f"the gain k3_cal {k3_cal:.4g}, k5_cal {k5_cal:.4g} turns at {difference:.3f} V")
+    return k3_cal, k5_cal, span, points
+
+
 def hold_reading(path, vdd, k_cal):
     """offset_uv from the first window of the hold deck, and drift_uv_per_us from the storage
     difference across the longest stretch without a clock edge."""
@@ -280,7 +335,9 @@ def step_reading(path, vdd):
 def planned_start(k_cal, offset_uv, vmid, levels, tables):
     """Storage voltages about vmid from which the model's 32 coarse and 32 fine decisions all go
     one way (dec = 1) and end at least 2 mV, or a quarter of the walk, short of balance. Searched
-    in 10 mV steps of the storage difference, at most 0.6 V."""
+    in 10 mV steps of the storage difference, at most 0.6 V. The plan keeps to the linear gain, so
+    the start does not move with k3_cal and k5_cal, and step_errors checks that the model's
+    decisions did all go one way."""
     for step in range(1, 61):
         difference = 0.01 * step
         p, n = vmid + difference / 2, vmid - difference / 2
@@ -384,9 +441,10 @@ def reach(calibrations):
     return found, min(found.values())
 
 
-def step_errors(trips, transistor, model, k_cal):
-    """Input-referred step of each pump, transistors (trip-point move) against model (k_cal times the
-    storage move), in uV a decision, the model's error in percent, and the larger error."""
+def step_errors(trips, transistor, model, gain):
+    """Input-referred step of each pump, transistors (trip-point move) against model (the move of
+    the storage's share of its input), in uV a decision, the model's error in percent, and the
+    larger error. The transistors' storage moves through the model's gain come along as a check."""
     found = {}
     for kind, (before, after) in (("coarse", (0, 1)), ("fine", (1, 2))):
         measured = (trips[after] - trips[before]) / DECISIONS * 1e6
@@ -397,12 +455,12 @@ def step_errors(trips, transistor, model, k_cal):
         if line["resolved"] != DECISIONS or line["ones"] != transistor[kind]["ones"]:
             raise BenchError(f"the model's {kind} decisions did not all go the transistors' way: {line}")
         # a one lowers v, which raises the trip point
-        predicted = -k_cal * ((line["end_p"] - line["end_n"]) - (line["start_p"] - line["start_n"])) / DECISIONS * 1e6
+        predicted = -(line["cal_end_uv"] - line["cal_start_uv"]) / DECISIONS
         if abs(measured) < 1e-3:
             raise BenchError(f"the {kind} trip point moved by {measured:.4f} uV a decision")
         start_p, start_n = transistor[kind]["start"]
         end_p, end_n = transistor[kind]["end"]
-        storage = -k_cal * ((end_p - end_n) - (start_p - start_n)) / DECISIONS * 1e6
+        storage = -(calibration_uv(gain, end_p - end_n) - calibration_uv(gain, start_p - start_n)) / DECISIONS
         found[kind] = {"transistor_uv": measured, "model_uv": predicted, "storage_uv": storage,
                        "error_pct": (predicted - measured) / measured * 100}
     return found, max(abs(found[kind]["error_pct"]) for kind in found)
@@ -447,6 +505,11 @@ def main():
     if k_cal <= 0:
         raise BenchError(f"k_cal {k_cal} is not positive")
 
+    # calibration gain far from balance
+    largest = gain_diff(k_cal)
+    _, gain = simulate("gain", "benches/model_gain.sp", [f".param gain_diff={largest:.6f}"])
+    k3_cal, k5_cal, gain_span, gain_points = gain_terms(gain, k_cal, vdd)
+
     # step tables
     _, pump = simulate("pump", "benches/model_pump.sp")
     vmid = one(pump, "vmid")
@@ -459,7 +522,8 @@ def main():
     except TripError as error:
         raise BenchError(f"hold: {error}")
 
-    params = {"sigma_n_uv": sigma_n_uv, "k_cal": k_cal, "offset_uv": offset_uv, "drift_uv_per_us": drift,
+    params = {"sigma_n_uv": sigma_n_uv, "k_cal": k_cal, "k3_cal": k3_cal, "k5_cal": k5_cal,
+              "gain_span_v": gain_span, "offset_uv": offset_uv, "drift_uv_per_us": drift,
               "unresolved_uv": unresolved_uv(t_resolve_ns, tau_ps), "vmid_v": vmid}
     params_path = folder / "model_params.txt"
     write_params(params_path, told["corner"], params, levels, tables,
@@ -492,7 +556,7 @@ def main():
     resolution_uv, slope = resolution(lines["conversion"])
     residuals, worst_residual = cal_residuals(lines["calibration"])
     limits, max_offset = reach(lines["calibration"])
-    steps, step_error = step_errors(trips, transistor, lines["step"], k_cal)
+    steps, step_error = step_errors(trips, transistor, lines["step"], (k_cal, k3_cal, k5_cal, gain_span))
 
     figures += [("resolution_uv", resolution_uv), ("slope_counts_per_uv", slope)]
     for kind in ("coarse", "fine"):
@@ -510,6 +574,10 @@ def main():
     figures += [(name, params[name]) for name in PARAMETERS]
     figures += [(f"{name}_{index + 1}", value) for name in TABLES for index, value in enumerate(tables[name])]
     figures += [(f"level_v_{index + 1}", level) for index, level in enumerate(levels)]
+    for size, (positive, negative) in (("half", gain_points[0:2]), ("full", gain_points[2:4])):
+        difference = positive[0] - negative[0]
+        figures += [(f"gain_diff_{size}_v", abs(difference) / 2),
+                    (f"gain_excess_{size}_pct", ((negative[1] - positive[1]) / (k_cal * difference) - 1) * 100)]
     figures += [("t_resolve_ns", t_resolve_ns), ("tau_regen_ps", tau_ps), ("hold_us", hold_us),
                 ("step_start_p_v", vcal_p), ("step_start_n_v", vcal_n)]
     figures += [(f"cpu_{name}_s", seconds) for name, seconds in cpu.items()]

@@ -2,7 +2,8 @@
 
 MODEL_BUILD := build/model
 MODEL_SOURCES := model/model_bench.sv model/tsuba_model.sv rtl/sequencer.sv
-MODEL_PARAMS ?= model/params_tt.txt
+CORNER ?= tt
+MODEL_PARAMS ?= model/params_$(CORNER).txt
 
 .PHONY: model model-bench
 
@@ -14,7 +15,9 @@ $(MODEL_BUILD)/model_bench: $(MODEL_SOURCES)
 		--Mdir $(MODEL_BUILD)/obj -o ../model_bench $(MODEL_SOURCES) > $(MODEL_BUILD)/verilator.log 2>&1 \
 		|| { tail -n 30 $(MODEL_BUILD)/verilator.log; exit 1; }
 
-# One conversion of 2^16 counted decisions each at 0 and +/-20 uV. MODEL_PARAMS may name the
-# model_params.txt of a model bench run in place of the committed tt parameters.
+# One conversion of 2^16 counted decisions each at 0 and +/-20 uV, with the committed parameters of
+# CORNER (tt, ss_cold, ss_hot or ff_hot), or with those of a model bench run given as MODEL_PARAMS
+# (its model_params.txt).
 model: $(MODEL_BUILD)/model_bench
+	@test -f $(MODEL_PARAMS) || { echo "model: no parameter file $(MODEL_PARAMS)"; exit 1; }
 	$(MODEL_BUILD)/model_bench +model_params=$(MODEL_PARAMS) +demo

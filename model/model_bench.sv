@@ -129,16 +129,19 @@ module model_bench;
         converged = !word[COUNT_BITS] && word[COUNT_BITS+1] && (residual_uv < limit_uv) && (residual_uv > -limit_uv);
     endtask
 
-    // 32 pumped decisions, noise off, from the given storage voltages
+    // 32 pumped decisions, noise off, from the given storage voltages, and the storage's share of the
+    // input before and after them
     task automatic step_line(input bit fine_step, input real start_p, input real start_n);
-        int ones;
-        int resolved;
+        int  ones;
+        int  resolved;
+        real start_uv;
         @(negedge clk);
         #1;
         step_model.sigma_n_uv  = 0.0;
         step_model.held_cycles = 0;
         step_model.vcal_p      = start_p;
         step_model.vcal_n      = start_n;
+        start_uv = step_model.calibration_uv();
         step_en      = 1'b1;
         step_fine    = fine_step;
         step_pump_en = 1'b1;
@@ -156,8 +159,9 @@ module model_bench;
         @(negedge clk);
         #1;
         step_en = 1'b0;
-        $display("step fine=%0d start_p=%0.9f start_n=%0.9f end_p=%0.9f end_n=%0.9f ones=%0d resolved=%0d",
-                 fine_step, start_p, start_n, step_model.vcal_p, step_model.vcal_n, ones, resolved);
+        $display("step fine=%0d start_p=%0.9f start_n=%0.9f end_p=%0.9f end_n=%0.9f cal_start_uv=%0.4f cal_end_uv=%0.4f ones=%0d resolved=%0d",
+                 fine_step, start_p, start_n, step_model.vcal_p, step_model.vcal_n, start_uv,
+                 step_model.calibration_uv(), ones, resolved);
     endtask
 
     real     value_p;

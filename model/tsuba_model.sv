@@ -1,5 +1,6 @@
 // Real-number model of the tsuba-drop analog top. Each rising edge makes one decision on
-//   v = vin*(1 - 2*chop) + offset + k_cal*(vcal_p - vcal_n) + drift*t + n
+//   v = vin*(1 - 2*chop) + offset + g(D) + drift*t + n,  D = vcal_p - vcal_n
+//   g(D) = k_cal*D + k3_cal*D^3 + k5_cal*D^5 for |D| up to gain_span_v, and its tangent beyond
 // with n Gaussian of sigma_n, and each falling edge after a pumped, resolved decision moves the two
 // storage voltages by step tables interpolated at their present voltage. Parameters come from the
 // model bench's file (load) and may be changed by the testbench between runs.
@@ -24,6 +25,9 @@ module tsuba_model #(
     // parameters, in the units of the bench's file
     real sigma_n_uv      = 0.0;
     real k_cal           = 0.0;
+    real k3_cal          = 0.0;   // per V^2
+    real k5_cal          = 0.0;   // per V^4
+    real gain_span_v     = 0.0;
     real offset_uv       = 0.0;
     real drift_uv_per_us = 0.0;
     real unresolved_uv   = 0.0;
@@ -91,23 +95,43 @@ module tsuba_model #(
         return vin_uv * (chop ? -1.0 : 1.0);
     endfunction
 
+    // The storage's share of the decision's input. No trip point was measured beyond gain_span_v,
+    // where the polynomial would run away within the storage range, so g follows its tangent there.
+    function automatic real calibration_uv();
+        real difference;
+        real clamped;
+        real squared;
+        difference = vcal_p - vcal_n;
+        if (difference > gain_span_v)
+            clamped = gain_span_v;
+        else if (difference < -gain_span_v)
+            clamped = -gain_span_v;
+        else
+            clamped = difference;
+        squared = clamped * clamped;
+        return 1.0e6 * (clamped * (k_cal + squared * (k3_cal + squared * k5_cal))
+                        + (difference - clamped) * (k_cal + squared * (3.0 * k3_cal + 5.0 * squared * k5_cal)));
+    endfunction
+
     // the decision's input before noise, for a testbench reading the residual offset
     function automatic real error_uv();
-        return offset_uv + 1.0e6 * k_cal * (vcal_p - vcal_n) + drift_uv_per_us * held_cycles * CLOCK_NS * 1.0e-3;
+        return offset_uv + calibration_uv() + drift_uv_per_us * held_cycles * CLOCK_NS * 1.0e-3;
     endfunction
 
     task automatic load(string path);
-        int    file;
-        string line;
-        string name;
-        real   values[LEVELS];
-        int    seen;
-        int    table_index;
+        int        file;
+        string     line;
+        string     name;
+        string     rest;
+        real       values[LEVELS];
+        int        table_index;
+        int        slot;
+        bit [13:0] given;
 
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "tsuba_model: cannot open %s", path);
-        seen = 0;
+        given = '0;
         while (!$feof(file)) begin
             line = "";
             void'($fgets(line, file));
@@ -121,34 +145,46 @@ module tsuba_model #(
             else if (name == "fine_up_mv")   table_index = 3;
             else if (name == "level_v")      table_index = 4;
             else                             table_index = -1;
+            // A word left after the numbers (6e-2x reads as 6e-2 and x) fails the line. Verilator's
+            // $sscanf returns -1 rather than the count when the line ends before the last word.
             if (table_index >= 0) begin
                 if ($sscanf(line, "%s %f %f %f %f %f", name, values[0], values[1], values[2], values[3],
-                            values[4]) != LEVELS + 1)
+                            values[4]) != LEVELS + 1
+                    || $sscanf(line, "%s %f %f %f %f %f %s", name, values[0], values[1], values[2], values[3],
+                               values[4], rest) == LEVELS + 2)
                     $fatal(1, "tsuba_model: %s needs %0d values in %s", name, LEVELS, path);
                 for (int i = 0; i < LEVELS; i++)
                     if (table_index == 4)
                         level_v[i] = values[i];
                     else
                         step_mv[table_index][i] = values[i];
+                slot = table_index;
             end else begin
-                if ($sscanf(line, "%s %f", name, values[0]) != 2)
+                if ($sscanf(line, "%s %f", name, values[0]) != 2 || $sscanf(line, "%s %f %s", name, values[0], rest) == 3)
                     $fatal(1, "tsuba_model: %s needs a value in %s", name, path);
-                if (name == "sigma_n_uv")           sigma_n_uv = values[0];
-                else if (name == "k_cal")           k_cal = values[0];
-                else if (name == "offset_uv")       offset_uv = values[0];
-                else if (name == "drift_uv_per_us") drift_uv_per_us = values[0];
-                else if (name == "unresolved_uv")   unresolved_uv = values[0];
-                else if (name == "vmid_v")          vmid_v = values[0];
+                if (name == "sigma_n_uv")           begin sigma_n_uv = values[0];      slot = 5;  end
+                else if (name == "k_cal")           begin k_cal = values[0];           slot = 6;  end
+                else if (name == "k3_cal")          begin k3_cal = values[0];          slot = 7;  end
+                else if (name == "k5_cal")          begin k5_cal = values[0];          slot = 8;  end
+                else if (name == "offset_uv")       begin offset_uv = values[0];       slot = 9;  end
+                else if (name == "drift_uv_per_us") begin drift_uv_per_us = values[0]; slot = 10; end
+                else if (name == "unresolved_uv")   begin unresolved_uv = values[0];   slot = 11; end
+                else if (name == "vmid_v")          begin vmid_v = values[0];          slot = 12; end
+                else if (name == "gain_span_v")     begin gain_span_v = values[0];     slot = 13; end
                 else $fatal(1, "tsuba_model: unknown parameter %s in %s", name, path);
             end
-            seen++;
+            if (given[slot])
+                $fatal(1, "tsuba_model: %s given twice in %s", name, path);
+            given[slot] = 1'b1;
         end
         $fclose(file);
-        if (seen != 11)
-            $fatal(1, "tsuba_model: %s gives %0d of the 11 parameters", path, seen);
+        if (given != '1)
+            $fatal(1, "tsuba_model: %s gives %0d of the 14 parameters", path, $countones(given));
         for (int i = 0; i < LEVELS - 1; i++)
             if (!(level_v[i + 1] > level_v[i]))
                 $fatal(1, "tsuba_model: level_v must rise in %s", path);
+        if (!(gain_span_v > 0.0))
+            $fatal(1, "tsuba_model: gain_span_v must be positive in %s", path);
         loaded = 1'b1;
     endtask
 

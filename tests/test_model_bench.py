@@ -272,11 +272,23 @@ def test_step_reading_fails_on_a_missing_column(tmp_path, old, new):
         bench.step_reading(path, VDD)
 
 
-def model_steps(coarse=2.5e-3, fine=80e-6):
-    return [{"fine": 0.0, "start_p": 1.23, "start_n": 0.93, "end_p": 1.23 - 32 * coarse,
-             "end_n": 0.93 + 32 * coarse, "ones": 32.0, "resolved": 32.0},
-            {"fine": 1.0, "start_p": 1.15, "start_n": 1.01, "end_p": 1.15 - 32 * fine,
-             "end_n": 1.01 + 32 * fine, "ones": 32.0, "resolved": 32.0}]
+LINEAR = (K_CAL, 0.0, 0.0, 1.0)
+
+
+def model_steps(coarse=2.5e-3, fine=80e-6, gain=LINEAR):
+    """The model's step lines for steps of the given size, with the storage's share of the input
+    before and after each stretch through gain (k_cal, k3_cal, k5_cal, gain_span_v), all within
+    the span."""
+    steps = [{"fine": 0.0, "start_p": 1.23, "start_n": 0.93, "end_p": 1.23 - 32 * coarse,
+              "end_n": 0.93 + 32 * coarse, "ones": 32.0, "resolved": 32.0},
+             {"fine": 1.0, "start_p": 1.15, "start_n": 1.01, "end_p": 1.15 - 32 * fine,
+              "end_n": 1.01 + 32 * fine, "ones": 32.0, "resolved": 32.0}]
+    k_cal, k3_cal, k5_cal, _ = gain
+    for step in steps:
+        for end in ("start", "end"):
+            difference = step[f"{end}_p"] - step[f"{end}_n"]
+            step[f"cal_{end}_uv"] = 1e6 * (k_cal * difference + k3_cal * difference ** 3 + k5_cal * difference ** 5)
+    return steps
 
 
 @pytest.mark.parametrize("coarse, fine, coarse_error, fine_error", [
@@ -287,13 +299,31 @@ def test_step_errors(tmp_path, coarse, fine, coarse_error, fine_error):
     path = tmp_path / "step.dat"
     step_record(path)
     trips, transistor = bench.step_reading(path, VDD)
-    found, worst = bench.step_errors(trips, transistor, model_steps(coarse, fine), K_CAL)
+    found, worst = bench.step_errors(trips, transistor, model_steps(coarse, fine), LINEAR)
     assert found["coarse"]["transistor_uv"] == pytest.approx(250.0, abs=1e-6)
     assert found["fine"]["transistor_uv"] == pytest.approx(8.0, abs=1e-6)
     assert found["coarse"]["storage_uv"] == pytest.approx(250.0, abs=1e-6)
     assert found["coarse"]["error_pct"] == pytest.approx(coarse_error, abs=1e-6)
     assert found["fine"]["error_pct"] == pytest.approx(fine_error, abs=1e-6)
     assert worst == pytest.approx(max(abs(coarse_error), abs(fine_error)), abs=1e-6)
+
+
+def test_step_errors_through_a_nonlinear_gain(tmp_path):
+    # The transistors' gain is linear and the model's is not. The coarse stretch narrows the storage
+    # difference from 0.30 V to 0.14 V, where 0.05 D + 0.1 D^3 + 0.5 D^5 falls by 11.6137 mV, so
+    # 362.93 uV a decision against the transistors' 250 uV. The fine one, 0.14 V to 0.13488 V, falls
+    # by 0.2560 + 0.0290 + 0.0046 mV, 9.050 uV a decision against 8 uV.
+    gain = (K_CAL, 0.1, 0.5, 0.35)
+    path = tmp_path / "step.dat"
+    step_record(path)
+    trips, transistor = bench.step_reading(path, VDD)
+    found, worst = bench.step_errors(trips, transistor, model_steps(gain=gain), gain)
+    assert found["coarse"]["model_uv"] == pytest.approx(362.93, abs=0.01)
+    assert found["coarse"]["storage_uv"] == pytest.approx(362.93, abs=0.01)
+    assert found["coarse"]["error_pct"] == pytest.approx(45.17, abs=0.01)
+    assert found["fine"]["model_uv"] == pytest.approx(9.050, abs=0.002)
+    assert found["fine"]["error_pct"] == pytest.approx(13.12, abs=0.03)
+    assert worst == pytest.approx(45.17, abs=0.01)
 
 
 def test_step_errors_fail_when_the_model_turns(tmp_path):
@@ -303,7 +333,91 @@ def test_step_errors_fail_when_the_model_turns(tmp_path):
     steps = model_steps()
     steps[1]["ones"] = 31.0
     with pytest.raises(bench.BenchError):
-        bench.step_errors(trips, transistor, steps, K_CAL)
+        bench.step_errors(trips, transistor, steps, LINEAR)
+
+
+# calibration gain far from balance
+
+def gain_text(k_cal=0.0474, k3_cal=0.06, k5_cal=0.45, diffs=(0.176, -0.1745, 0.352, -0.3505), even=0.0,
+              offset=30e-6):
+    """The gain deck's output for a sensor whose trip point is -(offset + k_cal D + k3_cal D^3 +
+    k5_cal D^5 + even D^2), with every check passed."""
+    lines = []
+    for index, difference in enumerate(diffs, start=1):
+        trip = -(offset + k_cal * difference + k3_cal * difference ** 3 + k5_cal * difference ** 5
+                 + even * difference ** 2)
+        lines += [f"trip_{index} = {trip:.9g}", f"diff_{index} = {difference:.9g}",
+                  f"check_low_{index} = 3.4e-07", f"check_high_{index} = 1.8",
+                  f"ready_low_{index} = 1.8", f"ready_high_{index} = 1.79"]
+    return "\n".join(lines) + "\n"
+
+
+def test_gain_terms_known_answer():
+    k3_cal, k5_cal, span, points = bench.gain_terms(bench.printed(gain_text()), 0.0474, VDD)
+    assert k3_cal == pytest.approx(0.06, rel=1e-5)
+    assert k5_cal == pytest.approx(0.45, rel=1e-5)
+    assert span == 0.3505
+    assert [difference for difference, _ in points] == pytest.approx([0.176, -0.1745, 0.352, -0.3505])
+
+
+def test_gain_terms_cancel_an_even_part():
+    # with equal storage differences of either sign, an even part of the gain drops out
+    text = gain_text(diffs=(0.175, -0.175, 0.35, -0.35), even=0.02)
+    k3_cal, k5_cal, _, _ = bench.gain_terms(bench.printed(text), 0.0474, VDD)
+    assert k3_cal == pytest.approx(0.06, rel=1e-5)
+    assert k5_cal == pytest.approx(0.45, rel=1e-5)
+
+
+@pytest.mark.parametrize("diffs", [(-0.1745, 0.176, 0.352, -0.3505), (0.352, -0.3505, 0.176, -0.1745),
+                                   (-0.3505, 0.352, -0.1745, 0.176)])
+def test_gain_terms_in_either_order(diffs):
+    k3_cal, k5_cal, span, _ = bench.gain_terms(bench.printed(gain_text(diffs=diffs)), 0.0474, VDD)
+    assert k3_cal == pytest.approx(0.06, rel=1e-5)
+    assert k5_cal == pytest.approx(0.45, rel=1e-5)
+    assert span == 0.3505
+
+
+def test_gain_terms_of_a_linear_gain_are_zero():
+    k3_cal, k5_cal, _, _ = bench.gain_terms(bench.printed(gain_text(k3_cal=0.0, k5_cal=0.0)), 0.0474, VDD)
+    assert abs(k3_cal) < 1e-6 and abs(k5_cal) < 1e-5
+
+
+@pytest.mark.parametrize("old, new", [
+    ("trip_3 = ", "trip3 = "),                  # missing
+    ("diff_2 = -0.1745", "diff_2 = nan"),       # garbled
+    ("check_high_4 = 1.8", "check_high_4 = 0.9"),   # the check above the result did not resolve
+    ("check_low_1 = 3.4e-07", "check_low_1 = 1.8"),  # the check below it went the wrong way
+    ("diff_2 = -0.1745", "diff_2 = 0.1745"),    # a pair of one sign
+    ("ready_high_3 = 1.79", "ready_high_3 = 0.2"),  # a check that did not resolve
+    ("ready_low_2 = 1.8", "ready_low_2 = x"),
+])
+def test_gain_terms_fail_on_bad_deck_output(old, new):
+    text = gain_text()
+    assert old in text
+    with pytest.raises(bench.BenchError):
+        bench.gain_terms(bench.printed(text.replace(old, new)), 0.0474, VDD)
+
+
+def test_gain_that_turns_within_the_span_fails():
+    # slope 0.0474 + 0.18 D^2 - 5 D^4 falls to zero near 0.34 V
+    with pytest.raises(bench.BenchError):
+        bench.gain_terms(bench.printed(gain_text(k5_cal=-1.0, diffs=(0.18, -0.18, 0.36, -0.36))), 0.0474, VDD)
+    # and near 0.45 V with -2 D^4, beyond the span, where the model follows the tangent
+    bench.gain_terms(bench.printed(gain_text(k5_cal=-0.4)), 0.0474, VDD)
+
+
+@pytest.mark.parametrize("difference, expected", [
+    (0.2, 9480 + 480 + 144),                    # 0.0474 D + 0.06 D^3 + 0.45 D^5
+    (0.5, 21525.99 + 0.15 * 103214.0),          # at 0.35 V, then along the slope there
+    (-0.5, -(21525.99 + 0.15 * 103214.0)),
+])
+def test_calibration_follows_the_tangent_beyond_the_span(difference, expected):
+    assert bench.calibration_uv((0.0474, 0.06, 0.45, 0.35), difference) == pytest.approx(expected, abs=0.01)
+
+
+def test_largest_storage_difference():
+    assert bench.gain_diff(0.0474) == 0.35
+    assert bench.gain_diff(0.0938) == pytest.approx(0.02 / 0.0938)
 
 
 # storage imbalance of the step deck
@@ -344,6 +458,19 @@ def test_flatten_fails_on_a_missing_include_or_a_mixed_file(tmp_path):
     deck.write_text("* deck\n.include both.sp\n")
     with pytest.raises(bench.BenchError):
         list(bench.flatten(deck, {"pump"}))
+
+
+def test_write_deck_runs_one_thread(tmp_path):
+    (tmp_path / "header.spice").write_text("* corner\n.param vdd=1.62\n.temp 85\n")
+    (tmp_path / "cells.spice").write_text(".subckt pump a b\nR1 a b 1k\n.ends pump\n")
+    (tmp_path / "source.sp").write_text("* bench\n.param vdd=1.8\nV1 1 0 {vdd}\n.end\n")
+    deck = bench.write_deck(tmp_path / "run", "gain", tmp_path / "source.sp", tmp_path / "header.spice",
+                            tmp_path / "cells.spice", [".param gain_diff=0.213"])
+    assert (deck.parent / ".spiceinit").read_text() == "set num_threads=1\n"
+    lines = deck.read_text().splitlines()
+    # the bench, then the bench model's own lines, then the corner's vdd again, and one .end
+    assert lines.index(".param vdd=1.8") < lines.index(".param gain_diff=0.213") < lines.index(".param vdd=1.62")
+    assert lines[-1] == ".end" and lines.count(".end") == 1
 
 
 # model lines

@@ -12,6 +12,8 @@ import bench  # noqa: E402
 
 PARAMS = ROOT / "tests/cases/model/params_tt.txt"
 SOURCES = ["model/model_bench.sv", "model/tsuba_model.sv", "rtl/sequencer.sv"]
+# k_cal, k3_cal, k5_cal and gain_span_v of the case parameters
+GAIN = (0.0474, 0.06, 0.45, 0.35)
 
 
 @pytest.fixture(scope="module")
@@ -48,6 +50,18 @@ def test_steps_are_32_decisions_one_way(binary):
         n += bench.interpolate(up, n) * 1e-3
     assert coarse["end_p"] == pytest.approx(p, abs=1e-8)
     assert coarse["end_n"] == pytest.approx(n, abs=1e-8)
+    # the storage's share of the input at 0.24 V: 11376 + 829.44 + 358.32 uV
+    assert coarse["cal_start_uv"] == pytest.approx(12563.76, abs=0.01)
+    assert fine["cal_start_uv"] == pytest.approx(bench.calibration_uv(GAIN, 0.1), abs=1e-3)
+    assert coarse["cal_end_uv"] == pytest.approx(bench.calibration_uv(GAIN, p - n), abs=1e-3)
+
+
+def test_gain_follows_the_tangent_beyond_the_span(binary):
+    # 0.5 V is 0.15 V past the span: 21525.98 uV at 0.35 V and 103214.06 uV/V beyond
+    coarse, fine = run(binary, "+coarse_p=1.33", "+coarse_n=0.83", "+fine_p=0.83", "+fine_n=1.33")["step"]
+    assert coarse["cal_start_uv"] == pytest.approx(21525.98 + 0.15 * 103214.06, abs=0.01)
+    assert fine["cal_start_uv"] == pytest.approx(-(21525.98 + 0.15 * 103214.06), abs=0.01)
+    assert coarse["ones"] == 32 and fine["ones"] == 0
 
 
 def test_conversions_and_calibrations(binary):
@@ -63,3 +77,27 @@ def test_conversions_and_calibrations(binary):
     assert len(residuals) == 12
     assert {line["offset_uv"] for line in residuals} == {4000.0, -4000.0, 12000.0, -12000.0, 20000.0, -20000.0}
     assert all(line["done"] == 1 and abs(line["residual_uv"]) < 1000 for line in residuals)
+
+
+def params_without(tmp_path, name, extra=""):
+    text = "".join(line for line in PARAMS.read_text().splitlines(keepends=True) if not line.startswith(name + " "))
+    path = tmp_path / "params.txt"
+    path.write_text(text + extra)
+    return path
+
+
+@pytest.mark.parametrize("name, extra, message", [
+    ("k5_cal", "", "gives 13 of the 14 parameters"),
+    ("gain_span_v", "gain_span_v 0\n", "gain_span_v must be positive"),
+    ("k5_cal", "k3_cal 0.06\n", "k3_cal given twice"),
+    ("k3_cal", "k3_cal 6e-2x\n", "k3_cal needs a value"),
+    ("level_v", "level_v 0.792 0.936 1.08 1.224 1.368 1.5\n", "level_v needs 5 values"),
+    ("k3_cal", "k3_cal\n", "k3_cal needs a value"),
+])
+def test_missing_or_garbled_parameter_is_fatal(binary, tmp_path, name, extra, message):
+    path = params_without(tmp_path, name, extra)
+    done = subprocess.run([str(binary), f"+model_params={path}", "+demo"], capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+    assert "model_bench finished" not in done.stdout
