@@ -202,7 +202,7 @@ agree with the transistors' within 0.5 to 2.5%, so the gap is in the gain: the w
 calibration gain is 4 to 8% above that of the core-only deck that gives k_cal and the higher terms.
 Why was not traced. The model has no common-mode loop: the fine pump's up and down steps differ by
 a few per cent, so the model's storage common mode walks while the transistors' is held at vmid,
-which does not move D.
+which leaves D and the flat fine steps unchanged.
 
 ``make model`` runs the same testbench for one conversion each at 0 and +/-20 uV, with the committed
 parameters of a corner (``model/params_<corner>.txt``, written by the model bench, ``CORNER=tt`` by
