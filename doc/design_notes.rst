@@ -763,7 +763,40 @@ Noisy first calibration at ss_hot
 
    At tt with sigma_n raised to ff_hot's 224 uV, a fine step of 29 uV still left 184 uV, so the
    upper end is not what limits the step. The model bench at every corner, with the new cells,
-   gives the row's figure.
+   then read 107 to 175 uV (ff_hot worst, 134 uV at ss_hot).
+
+   With the old tables, the 1,000-seed record (``make record-residual`` at tt) also set the range
+   flag in 7 of 3,000 first calibrations and left one at 276 uV with the flag clear. With the new
+   tables no calibration set the flag and the largest residual was 199 uV.
+
+Fine steps read with both nodes at one level
+   The first step tables of the model bench took both storage nodes to the same level, as the
+   pump bench does. The common-mode loop then pulls hard against that level, and the fine steps
+   swung from 12 to 158 uV across the five levels at tt. ``benches/model_pump.sp`` holds the two
+   nodes mirrored about vmid instead, which is how a calibration leaves them, and the fine steps
+   come out flat (82 uV at tt with the old tails). Shown by the model bench at tt.
+
+Linear calibration gain in the model
+   The model's pump step missed its row at every corner: the whole chain's coarse step read 18
+   to 25% above the model's, while the model's storage moves agreed with the transistors' within
+   3%. For 32 coarse decisions to go one way, the step experiment starts 0.22 to 0.30 V off
+   balance, and there the trip point lies 20 to 27% beyond k_cal times the storage difference (at
+   0.30 V at tt, 17.93 mV against 14.17 mV). Trip points of the core at +/-0.05 to +/-0.4 V of
+   storage difference at the four corners chose the form:
+
+   ===================================== ===================================================
+   gain                                  fit
+   ===================================== ===================================================
+   cubic through 0.35 V                  up to 7.2% off in between at ss_hot, 3.2% at tt
+   cubic through 0.3 V                   6.6% low at 0.35 V at ss_hot
+   cubic and fifth order, through D, D/2 within 1.2% from 0.1 to 0.35 V at every corner
+   ===================================== ===================================================
+
+   The polynomial alone then ran away beyond the measured span at ss_cold, where the latch stops
+   deciding reliably above about 0.25 V and the span ends at 0.213 V, so every offset up to
+   100 mV converged in the reach search. Beyond the span the gain now follows its tangent. The
+   step error is then 3.8 to 7.6% (ff_hot worst). Shown by ``signoff sim signoff/tsuba.toml model``
+   at the four corners, before and after.
 
 Crossings
 ---------
