@@ -39,10 +39,12 @@ Bslot slot 0 V = floor((time - t_clock + 4n) / 10n)
 .func phase(c) { c - fine_first - 4 * round_of(c) }
 .func is_phase(c, k) { in_fine(c) && abs(phase(c) - k) < 0.5 }
 
-* After each decision, 4 ns to 4.8 ns into its cycle, a search moves by its step towards the trip
-* point (down after dec = 1). The coarse search halves its step every decision, each fine search
-* every round.
-Vupdate update 0 pulse(0 1 {t_clock + 4n} 50p 50p 0.75n 10n)
+* After each decision, 5.05 ns to 5.85 ns into its cycle, a search moves by its step towards the
+* trip point (down after dec = 1). The coarse search halves its step every decision, each fine
+* search every round. The step follows the falling edge, where the sequencer and memory.py read
+* dec: near the trip point a decision at ss_hot can resolve after 4 ns, and a step taken at 4 ns
+* then followed the previous dec while the reader saw the new one.
+Vupdate update 0 pulse(0 1 {t_clock + 5.05n} 50p 50p 0.75n 10n)
 .func toward() { -tanh((v(dec) - vdd / 2) / 0.05) * v(update) / 0.8n }
 Bcoarse 0 coarse I = in_coarse(v(cycle)) ? 1p * coarse_step * pow(2, coarse_first - v(cycle)) * toward() : 0
 Bafter_one 0 after_one I = is_phase(v(cycle), 1) ? 1p * fine_step * pow(2, -round_of(v(cycle))) * toward() : 0
