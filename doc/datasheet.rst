@@ -24,31 +24,31 @@ Headline figures
      - Value
      - From
    * - Resolution of one conversion of 2^16 counted decisions
-     - @R_RES@ at the four corners (limit 8 uV)
+     - 0.63 to 0.98 uV at the four corners (limit 8 uV)
      - model
    * - Offset after the first calibration, before chopping
-     - @R_OFF@ worst over 8 mismatch samples at each corner (limit 250 uV)
+     - 22.1 uV worst over 8 mismatch samples at each corner (limit 250 uV)
      - extracted core
    * - Offset after the first calibration with noise (mean plus 3 sigma)
-     - @R_NOISY@ worst (limit 250 uV)
+     - 175 uV (ff_hot) worst (limit 250 uV)
      - model
    * - Calibration reach, input-referred
-     - @R_REACH@ at least
+     - 29.9 mV at least
      - extracted core
    * - Noise, input-referred
-     - @R_NOISE@ rms
+     - 154 to 224 uV rms
      - .noise estimate, extracted core
    * - Decision time at +/-100 uV
-     - @R_DEC@ worst (limit 4 ns)
+     - 3.73 ns (ss_hot) worst (limit 4 ns)
      - extracted core
    * - Conversion time at 100 MHz
      - 0.93 ms, at most 2.07 ms
      - RTL
    * - Analog supply current at 100 MHz, tt
-     - @R_IDD@
+     - 152.6 uA
      - extracted core
    * - Sequencer
-     - @R_SEQ@
+     - 8,675 um2 of standard cells; no violation, +0.079 ns setup slack (slow) and +0.236 ns hold slack (fast) after the route
      - routed
    * - Drawn analog core
      - 15.95 um by 72.75 um
@@ -249,12 +249,18 @@ instance in the chain, and read scan_out after each. The count N1 of 2^16 gives 
 Results
 -------
 
-The table below has one line for each row of ``signoff/tsuba.toml``, from @R_RUN@. A corner
+The table below has one line for each row of ``signoff/tsuba.toml``, from the clean-clone CI run started on 2026-12-22 at 04:41 UTC on commit 2cbe06e (``.ci/run``, 69.6 minutes on 8 cores). A corner
 column gives the figure there, or its least and greatest over the mismatch samples where the row
 has them; the worst is taken against the row's limit, and the margin is its distance from the limit.
 The drawn core's own rows (DRC, LVS and its decision time alone) are judged in
 ``signoff/core.toml`` and pass. Rows that are missed are listed, with their reasons, in
 ``signoff/pending``.
+
+In that run the memory bench gave no figure at ss_hot (decision_memory reads "not measured"): its
+searches stepped on dec 4 ns into the cycle, while a decision near the trip point there resolved
+later and the reader took dec at the falling edge. The searches now step after the falling edge,
+and the memory bench alone (``signoff sim signoff/tsuba.toml memory`` at the four corners) then
+read 1.02 (tt), 3.72 (ss_cold), 6.99 (ss_hot) and 0.00 uV (ff_hot) against 10 uV.
 
 .. include:: results.rst
 
@@ -266,9 +272,9 @@ Main curves
 Power and area
 --------------
 
-The analog top draws @R_IDD@ from vdd at 100 MHz at tt while it calibrates (@R_IDDM@ while it
-measures), about @R_PWR@, including the 10 uA of ibias. With en low and the clock stopped it draws
-@R_PD@ (``powerdown`` bench), which misses the 100 nA stretch row at ff_hot, 85 C.
+The analog top draws 152.6 uA from vdd at 100 MHz at tt while it calibrates (133.9 uA while it
+measures), about 0.27 mW, including the 10 uA of ibias. With en low and the clock stopped it draws
+27 to 941 nA over the corners (``powerdown`` bench), which misses the 100 nA stretch row at ff_hot, 85 C.
 
 The sequencer, routed by the stock OpenROAD flow on sky130_fd_sc_hd (``flow`` bench), takes
 8,675 um2 of standard cells in a 134 um by 134 um die at 40% utilisation, against a budget of
@@ -290,7 +296,7 @@ Limitations
 -----------
 
 Hold drift. The kit models no leakage in cap_mim_m3_1 and no gate leakage in its MOS models, so the
-hold-drift figure (0.43 to 1.91 uV over 100 us at ff_hot, 85 C, from junction leakage alone) is a lower
+hold-drift figure (0.14 to 2.03 uV over 100 us at ff_hot, 85 C, from junction leakage alone) is a lower
 bound for silicon. Calibration periods come every 180 cycles or so (1.8 us), and chopping within each
 period cancels a drift that is linear over the period, so the design keeps a wide margin against this
 row. A part whose storage drifts faster shows it as a growing residual in the later calibration
@@ -313,4 +319,6 @@ sequencer's constraints take that figure as the least input delay of dec and rea
 (``D5_ready_hold``).
 
 Model. The model's calibration gain, steps and noise come from the transistor runs at each corner
-(``doc/model.rst``). @R_MODELNOTE@
+(``doc/model.rst``). Its pump steps read 3.8 to 7.6% below the whole chain's, its largest converging
+offset (42 to 64 mV) lies on the calibration gain's tangent beyond the measured span, and it has no
+common-mode loop.

@@ -798,6 +798,30 @@ Linear calibration gain in the model
    step error is then 3.8 to 7.6% (ff_hot worst). Shown by ``signoff sim signoff/tsuba.toml model``
    at the four corners, before and after.
 
+   The higher terms also lower the noisy residual. Holding the storage difference that cancels
+   20 mV takes less difference with a gain that rises, so the coarse pump ends closer to balance.
+   With the fine steps halved again (the planted fault below) the residual at ss_hot read 182 uV,
+   where the linear model had read 446 uV.
+
+Memory search read dec before it settled
+   The clean-clone run gave no decision-memory figure at ss_hot: the search after a forced 0
+   never saw a 0. The bench's searches stepped on dec 4 ns into the cycle, while the reader takes
+   dec at the falling edge. Near the trip point a decision at ss_hot resolved after 4 ns, so each
+   step followed the previous dec and the search walked away from the trip point. The searches now
+   step 5.05 to 5.85 ns into the cycle, after the falling edge and before the next slot's input.
+   The memory bench alone then read 1.02 (tt), 3.72 (ss_cold), 6.99 (ss_hot) and 0.00 uV (ff_hot).
+   Shown by ``signoff sim signoff/tsuba.toml memory`` at the four corners.
+
+Planted fault of the model
+   The first planted circuit fault for a model row, the fine pump's tails drawn at L=8, failed
+   cal_residual at ss_hot with 446.6 uV while the model's gain was linear. With the higher terms
+   it left 182 uV there, and at ss_cold its step experiment stopped with no figure, so the
+   clean-clone run found it not caught. A slip of the analog top's wire load on vcal_p (3p for
+   3f) replaces it: the p storage node then holds about 5 pF in the whole chain, while the model's
+   step tables come from cal_pump and pulse_gen alone, so the row model_pump_step fails.
+   A first candidate, the tail mirror drawn at W=9.6 for 0.96, made the ss_hot fine down step
+   reverse, and the bench stopped there with no figure.
+
 Crossings
 ---------
 

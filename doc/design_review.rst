@@ -131,8 +131,7 @@ Second review
        exceeds 250 uV at any corner. The model then showed the fine steps too small, not too
        large: at ss_hot 64 fine decisions of 5.3 uV could not close what the noisy coarse pump
        left (388 uV), so the fine pump's tails now carry 1.75 times the current.
-     - ``model`` bench, project row ``cal_residual`` at every corner; the planted fault
-       ``tests/faults/fine_tail_length.patch`` (tails drawn at L=8) fails it at ss_hot.
+     - ``model`` bench, project row ``cal_residual`` at every corner.
    * - S2
      - A step of alpha (Vref - vcal) shrinks towards the end of the range, so a 60 uV step at
        vmid reaches only 10.7 mV in 256 steps.

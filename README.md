@@ -33,27 +33,44 @@ and its decision-time row in `signoff/core.toml`.
 
 ## Results
 
-Every figure below comes from the drawn core, extracted with its wiring capacitance, between the
-schematics of the other cells (no other cell is drawn yet). They come from one `.ci/run` of a clean
-clone started on 2026-12-21 (`signoff run` of `signoff/core.toml` and `signoff/tsuba.toml`, 41.5
-minutes on 8 cores), at the corners and samples that each row names. Noise is a .noise estimate, as ngspice's devices are silent in
-transient.
+Every transistor figure below comes from the drawn core, extracted with its wiring capacitance,
+between the schematics of the other cells (no other cell is drawn yet). Model figures come from the
+real-number model with parameters that the model bench took from those transistors at the same
+corner. They come from one `.ci/run` of a clean clone started on 2026-12-22 at 04:41 UTC (commit
+2cbe06e, 69.6 minutes on 8 cores), at the corners and samples that each row names. Noise is a
+.noise estimate, as ngspice's devices are silent in transient. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) has every row at every corner.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 86.13 / 88.67% and 85.74 / 85.74% at +200 / -200 uV (tt, 2 samples) | met |
+| whole_conversion | at least 60% of 512 decisions at +/-200 uV | 86.52 / 88.09% and 86.72 / 84.57% at +200 / -200 uV (tt, 2 samples) | met |
 | whole_circuit | at least 62 of 64 at +/-2 mV | 64 of 64 at every corner, 2 samples, both signs | met |
-| offset_after_cal | at most 250 uV | 0.39 to 11.76 uV at tt, 1.14 to 11.15 uV at ss_cold, 3.12 to 17.88 uV at ss_hot, 2.86 to 17.24 uV at ff_hot (8 samples each) | met |
-| offset_before_cal (stretch) | reported | 0.15 to 2.80 mV at tt, 0.09 to 3.60 mV over every corner (8 samples each) | reported |
-| hold_drift | at most 20 uV | 0.43 to 1.91 uV (ff_hot, 3 samples, clock stopped through the hold) | met |
-| decision_time | at most 4 ns | 3.73 ns (ss_hot), 2.26 ns at tt, 3.25 ns at ss_cold, 1.86 ns at ff_hot | met |
-| decision_memory (project) | at most 10 uV | 0.97 (tt), 3.57 (ss_cold), 8.05 (ss_hot), 0.31 uV (ff_hot) | met |
-| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 224 uV (ff_hot), 185 uV at tt; 357 mV (ss_cold); 152.0 uA (tt, calibration), 133.3 uA in measurement | met |
-| powerdown_current (stretch) | at most 100 nA | 931 nA (ff_hot, 85 C); 27 to 146 nA at the other corners | missed, stretch |
-| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 23.58 (tt), 3.54 (ss_cold), 30.04 (ss_hot) and 30.76 uV (ff_hot) after 256 decisions, from 20.45 to 20.61 mV in series with the input pair | met |
-| cal_reach (project) | at least 25 mV | 30.6 (tt), 29.9 (ss_cold), 34.6 (ss_hot) and 30.5 mV (ff_hot) reached of about 30 mV asked in 192 coarse decisions | met |
-| resolution, model_pump_step | 8 uV, 15% | model not built | pending |
-| logic_bench, logic_reset, flow rows | 0 | not built | pending |
+| offset_after_cal | at most 250 uV | 1.27 to 22.06 uV over 8 samples at each corner | met |
+| offset_before_cal (stretch) | reported | 0.09 to 3.60 mV over every corner (8 samples each) | reported |
+| hold_drift | at most 20 uV | 0.14 to 2.03 uV (ff_hot, 3 samples, clock stopped through the hold) | met |
+| decision_time | at most 4 ns | 3.73 ns (ss_hot), 1.86 ns at ff_hot | met |
+| decision_memory (project) | at most 10 uV | no figure at ss_hot in that run (bench fault, mended); the mended bench alone read 1.02 (tt), 3.72 (ss_cold), 6.99 (ss_hot) and 0.00 uV (ff_hot) | see the note below |
+| noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 224 uV (ff_hot), 154 uV at ss_cold; 357 mV (ss_cold); 152.6 uA (tt, calibration), 133.9 uA in measurement | met |
+| powerdown_current (stretch) | at most 100 nA | 941 nA (ff_hot, 85 C); 27 to 146 nA at the other corners | missed, stretch |
+| cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 15.45 to 22.42 uV after 256 decisions, from 20.45 to 20.58 mV in series with the input pair | met |
+| cal_reach (project) | at least 25 mV | 29.9 to 34.6 mV reached of about 30 mV asked in 192 coarse decisions | met |
+| resolution (model) | at most 8 uV, stretch 4 uV | 0.63 to 0.98 uV (ff_hot worst) | met |
+| model_pump_step (model) | at most 15% | 3.8 to 7.6% (ff_hot worst) | met |
+| cal_residual (project, model) | at most 250 uV | 107 to 175 uV (ff_hot worst), mean plus 3 sigma over 200 seeds from 4, 12 and 20 mV | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0; +0.079 ns (slow); +0.236 ns (fast) | met |
+
+`make model` runs the same model with the committed tt parameters: one conversion of 2^16
+counted decisions at 0, +20 and -20 uV in 0.2 s, against 11 minutes for 512 decisions a sign on
+transistors.
+
+That run ended SIGNOFF FAIL for two items that have been mended since. The memory bench at ss_hot
+gave no figure, because its searches stepped on dec 4 ns into the cycle while the reader took it at
+the falling edge. The planted circuit fault of the model (then the fine tails drawn at L=8) was not
+caught: with the calibration gain's higher terms in the model, halving the fine steps left 182 uV
+at ss_hot, under the row. It is replaced by a unit slip of the analog top's wire load on vcal_p
+(`tests/faults/vcal_wire_load.patch`), which the model bench alone, patched, failed at every corner
+(model_pump_step 46 to 52%). A second clean-clone run with both mends has not been made.
 
 The drawn core alone passes DRC (KLayout and Magic), LVS and `decision_time_core` (3.73 ns worst,
 ss_hot) in `signoff/core.toml`. The extracted core has about 38% less calibration gain (k_cal) than
