@@ -847,7 +847,9 @@ ff_rc_high   0.95      210       345      166.3    950         7.6, 304    14.4 
 
 Every row holds at every crossing (decision time 4 ns, pair margin 0 mV, noise 500 uV, supply
 200 uA), and so does the fine-step budget of 25 uV, except the stretch power-down current of 100 nA, which is missed at
-the ff and tt crossings as it is at ff_hot. The noise runs needed the cosimulation library that
+the ff and tt crossings as it is at ff_hot. The fine pump's tails were widened after this table
+(about 1.6 times the fine step at tt, ss_hot and ff_hot), which puts ff_low_hot near 25 uV; the
+crossings were not run again. The noise runs needed the cosimulation library that
 their frame loads, so they ran after ``make cosim``. No block stopped working, so no crossing
 became a row of its own.
 
@@ -913,6 +915,14 @@ less than the 7.4 to 11.1 CPU-minutes that the previous clean-clone run measured
 and the cosimulation runs a third of their earlier wall time. The same decks at ``trtol=1`` took
 4.4 to 5.1 CPU-minutes in this session with 12 runs on the machine, so the machine or its load
 rather than the decks accounts for most of the difference; no run isolated it.
+
+With the model, flow and logic benches and two more planted faults, the clean-clone ``.ci/run``
+started on 2026-12-22 took 69.6 minutes on 8 cores. The model bench costs 7.5 to 7.8
+CPU-minutes a corner (step experiment about 3, pump tables 1.3, the new gain trip points 1.2),
+and its planted fault runs it again at every corner. Its rows come in the middle of the limits
+file, so they start after the offset runs have filled the machine. The flow bench took about 2
+minutes and the logic bench seconds. This is over the plan's 60 minutes and under the bound of
+100, and stands in ``signoff/pending`` as ``ci_time``.
 
 Solver settings tried for the budget
    On the first 2,100 ns of the offset deck at tt (the preset and 60 decisions) ngspice took
