@@ -57,7 +57,8 @@ Headline figures
 Every figure names where it comes from: the model (with parameters from the extracted core at the
 same corner), the extracted core (the drawn common-centroid core with its wiring capacitance, every
 other cell from its schematic with estimated wire loads), the RTL or the routed sequencer. Noise in a
-transistor run is a .noise estimate, because ngspice's devices are silent in transient.
+transistor run is a .noise estimate, because ngspice's devices are silent in transient. The figures
+come from the clean-clone run named under Results, except where a line says otherwise.
 
 What changed from the 350 nm form
 ---------------------------------

@@ -22,7 +22,7 @@ where v_in is the voltage across the taps (zero while cal is high, because the t
 disconnected), v_os the offset before calibration, t the time since preset released the storage, and
 n a Gaussian draw of standard deviation sigma_n, one for each decision, from the model's own seeded
 generator (xorshift64* and Box-Muller, so Icarus and Verilator draw the same numbers). dec is 1 when
-v > 0. When |v| is under the unresolved band v_u, ready stays low and dec keeps its previous value.
+v > 0. When the magnitude of v is under the unresolved band v_u, ready stays low and dec keeps its previous value.
 
 Beyond the span D_s, where no trip point was measured, g continues along its tangent at +/-D_s. The
 gain rises away from balance: at 0.35 V of storage difference the trip point lies 30% beyond
