@@ -115,6 +115,12 @@ Cw_clk_b clk_b 0 1f
 Cdec dec 0 20f
 Cready ready 0 10f
 
+* The trip points here lie 5 to 20 mV out and are read to 50 uV, so the default tolerance is
+* stated rather than left implicit: at reltol=1e-4 the step errors that use them moved by at most
+* 0.1 point of the 15% row (model bench at tt). Note that each search steps on dec 4 ns into the
+* cycle; a decision that resolves later misleads it, which the two check decisions then catch.
+.options reltol=1e-3
+
 .control
 save clk dec ready in_diff search1 search2 search3 search4 vcal_p vcal_n
 tran 10p $&t_stop
