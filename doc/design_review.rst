@@ -355,3 +355,22 @@ fresh clone.
        its time constant and overshoot, with project rows.
      - Not built yet, listed as ``D8_cm_loop_stability`` in ``signoff/pending``. The smaller
        mirror diodes that raised the fine charge 1.4 times raised this loop's gain with it.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The power-down current was stated for en low alone; the bench turns ibias off, and en does
+       not cut it (10 uA more).
+     - Minor
+     - The datasheet, the README row and both ibias port rows say ibias off.
+     - ``powerdown`` bench (ibias off).

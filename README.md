@@ -51,7 +51,7 @@ corner. They come from one `.ci/run` of a clean clone started on 2026-12-22 at 0
 | decision_time | at most 4 ns | 3.73 ns (ss_hot), 1.86 ns at ff_hot | met |
 | decision_memory (project) | at most 10 uV | no figure at ss_hot in that run (bench fault, mended); the mended bench alone read 1.02 (tt), 3.72 (ss_cold), 6.99 (ss_hot) and 0.00 uV (ff_hot) | see the note below |
 | noise, pair_saturation, supply_current | 500 uV, 0 mV, 200 uA | 224 uV (ff_hot), 154 uV at ss_cold; 357 mV (ss_cold); 152.6 uA (tt, calibration), 133.9 uA in measurement | met |
-| powerdown_current (stretch) | at most 100 nA | 941 nA (ff_hot, 85 C); 27 to 146 nA at the other corners | missed, stretch |
+| powerdown_current (stretch) | at most 100 nA | 941 nA (ff_hot, 85 C); 27 to 146 nA at the other corners; en low, ibias off, clock stopped | missed, stretch |
 | cal_range, cal_range_start (project) | at most 250 uV after, at least 20 mV before | 15.45 to 22.42 uV after 256 decisions, from 20.45 to 20.58 mV in series with the input pair | met |
 | cal_reach (project) | at least 25 mV | 29.9 to 34.6 mV reached of about 30 mV asked in 192 coarse decisions | met |
 | resolution (model) | at most 8 uV, stretch 4 uV | 0.63 to 0.98 uV (ff_hot worst) | met |
@@ -125,7 +125,7 @@ The subcircuit's port order is
 |---|---|---|
 | vdd, vss | supply | analog supply, 1.62 to 1.98 V. vdd joins the rail upstream of tap_a, so the sensor's own current never flows through the segment it measures |
 | tap_a, tap_b | analog in | upstream and downstream ends of the rail segment |
-| ibias | analog in | 10 uA sunk into an nfet diode, counted in the supply current |
+| ibias | analog in | 10 uA sunk into an nfet diode, counted in the supply current. en does not cut it: the SoC turns the 10 uA off for power-down |
 | clk | digital in | 100 MHz, 50% duty; high phase evaluates, low phase resets and pumps |
 | en | digital in | 0 powers the preamp, the references and the pumps down |
 | cal | digital in | 1 disconnects the taps and clamps out_p and out_n to vdd through copies of the pass switches |
