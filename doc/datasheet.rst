@@ -276,9 +276,9 @@ Power and area
 
 The analog top draws 152.6 uA from vdd at 100 MHz at tt while it calibrates (133.9 uA while it
 measures), about 0.27 mW, including the 10 uA of ibias. With en low, ibias off and the clock stopped
-it draws 27 to 941 nA over the corners (``powerdown`` bench), which misses the 100 nA stretch row at
-ff_hot, 85 C. en does not cut ibias, so a bias left on keeps its 10 uA flowing through the sensor in
-power-down.
+it draws 27 to 941 nA over the corners (``powerdown`` bench, extracted core with the other cells as
+schematics), which misses the 100 nA stretch row at ff_hot, 85 C. en does not cut ibias, so a bias
+left on keeps its 10 uA flowing through the sensor in power-down.
 
 The sequencer, routed by the stock OpenROAD flow on sky130_fd_sc_hd (``flow`` bench), takes
 8,675 um2 of standard cells in a 134 um by 134 um die at 40% utilisation, against a budget of

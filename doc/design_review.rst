@@ -369,8 +369,8 @@ Review of the documents
      - Fix
      - Covered by
    * - P1
-     - The power-down current was stated for en low alone; the bench turns ibias off, and en does
-       not cut it (10 uA more).
+     - Power-down current stated for en low alone; the bench also turns ibias off, which en does
+       not cut.
      - Minor
-     - The datasheet, the README row and both ibias port rows say ibias off.
-     - ``powerdown`` bench (ibias off).
+     - Datasheet, README row and both ibias port rows say ibias off.
+     - Wording only; the ``powerdown`` bench reads the ibias-off case alone.
